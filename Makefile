@@ -1,0 +1,37 @@
+PDK ?= sky130A
+JOBS ?= $(shell nproc)
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+CELLS = nsampler
+CONFIGS = nsampler
+GDS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all kit layout signoff test check clean
+
+all: signoff
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "kit: PDK_ROOT is not set; point it at the folder that holds $(PDK)" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "kit: no $(PDK) under PDK_ROOT=$(PDK_ROOT) ($(MAGICRC) is missing)" >&2; exit 1; }
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl | kit
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { echo "layout: magic wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
+
+signoff: layout
+	@for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml -j $(JOBS) | tee build/signoff-$$config.txt; \
+	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
+	done
+
+test:
+	tclsh tests/all.tcl
+
+check: signoff test
+
+clean:
+	rm -rf build spec

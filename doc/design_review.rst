@@ -1,0 +1,133 @@
+Design review
+=============
+
+The findings of the design review of the Borsamp plan are kept here with the
+test or run that covers each. A finding whose test is not built yet names the
+part of the work that builds it, and its row stays in signoff/pending until
+then. Part numbers follow the order of work in the Borsamp architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The ideal Boser-Wooley loop at -6 dBFS, scored with a Hann window and
+       noise bins 3 to 32, reaches 69 to 70 dB on long records and 67 to 74
+       dB on single 4096-point records, against the 74 dB binding row.
+     - high
+     - The SNDR budget is taken from the simulated loop. Three loop attempts
+       are recorded, and the row stays printed as unmet with the best figure
+       if they show it out of reach. The SNDR script is checked against a
+       synthetic sine with known white noise.
+     - Not built yet. Part 9 builds the ideal-loop test, doc/modulator.md and
+       the modulator bench at tt, ss_hot and ff_hot.
+   * - DR2
+     - An nfet with its source at 0.9 V and its gate at 1.8 V is at threshold
+       at tt and ss at -40 C, so a bottom-plate switch at that level leaves
+       about 75 mV of settling error.
+     - high
+     - The summing side gets its own common mode, vcms, chosen by the sizer
+       to keep 0.3 V of overdrive at every corner. Every series switch is
+       sized at its real terminal voltages, and a size under the floor is
+       refused.
+     - Not built yet. Part 2 builds the sizer test with vcms at 0.9 V at
+       ss_cold, which must be refused. Part 6 builds the settle bench.
+   * - DR3
+     - The 10/0.18 um plain sampler with its gate at 1.8 V does not conduct
+       above about 0.8 V at ss -40 C, so the predict rows fail by orders of
+       magnitude over the full input range.
+     - high
+     - The nsampler has its own input range, up to the level where the
+       overdrive is still 0.3 V at the worst corner. Prediction outside it is
+       refused.
+     - Not built yet. Part 3 prints the range, and part 4 builds the predict
+       test at 1.3 V that must fail and the predict bench.
+   * - DR4
+     - Each integrator output carries the DAC term of 0.8 V, which swamps a
+       straight-line pedestal fit and puts twice the fundamental into bin 0
+       or bin N/2 of the FFT.
+     - high
+     - The fft bench holds the DAC code fixed and leaves bin 0 out. The
+       pedestal fit includes the DAC decision as a regressor, with an even
+       number of cycles per level.
+     - Not built yet. Part 5 builds the post-script tests with synthetic
+       records carrying the DAC term, a DC term and a term at N/2.
+   * - DR5
+     - Reference switches drawn on the summing-side plate drive the virtual
+       ground and leave the input-side plate floating in transfer, yet
+       netlist and layout would still agree in LVS.
+     - medium
+     - The connections are given by node. The met3 plate carries the input
+       switch and both reference gates, the capm plate the vcms and summing
+       switches.
+     - Not built yet. Part 5 builds the connectivity test on the generated
+       netlist and the settle run at tt on the schematic.
+   * - DR6
+     - The CI budget counted 91 CPU minutes, but model loading in 280 offset
+       runs, fault runs at every corner and a two-sampler modulator make 117
+       to 137 minutes.
+     - high
+     - The second integrator is behavioural, the offset deck is as short as
+       one averaged code pair, and each bench's measured cost goes into
+       doc/budget.md before it joins CI.
+     - doc/budget.md, from part 1 on. It records `make check` and the
+       nsampler sign-off run now.
+   * - DR7
+     - A repeated ngspice run always agrees with itself, so the old accuracy
+       rule could not fail. The default reltol left a transfer output 26 uV
+       from its converged value.
+     - medium
+     - Simulator options are chosen by a convergence pair (reltol ten times
+       smaller, maximum step four times smaller), and each figure must move
+       by less than a tenth of its limit.
+     - Not built yet. Part 6 builds the convergence make target and its
+       record in doc/budget.md.
+   * - DR8
+     - The phase-swap fault moves the differential pedestal by 7 to 20 uV
+       against a 200 uV limit, and a fault that fails nothing fails
+       signoff's faults check on every run.
+     - medium
+     - The fault keeps its entry, target row and design, and is listed as
+       sampler:faults:phase_swap with its figure and analysis. The bootstrap
+       capacitor is sized at its charge-sharing rule.
+     - Not built yet. Part 7 adds the fault entries to the sampler
+       configuration.
+   * - DR9
+     - Cs sized at the nominal MIM density is 11 % small at the
+       low-capacitance corner, and a noise source at the input in both
+       phases gives 2kT/Cs, 3 dB optimistic.
+     - medium
+     - Cs is sized at the low-capacitance corner. The phase-two noise source
+       sits in the reference path.
+     - Not built yet. Part 2 builds the sizer test at the low-capacitance
+       density, and part 9 the modulator's noise-only run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 7.1
+     - With J and the start phase left free, J = 31 puts the signal bins at
+       30 to 32, where noise rising as f^4 has 38 % of the power of bins 3 to
+       32 (2.1 dB), and every harmonic falls out of band. From J = 11 the
+       third harmonic is already lost.
+     - high
+     - The modulator bench scores at J = 7, so harmonics two to four lie in
+       band, from a start phase at which the ideal loop's SNDR is no higher
+       than its long-record figure.
+     - Not built yet. The rule stands in the modulator row of
+       signoff/pending, and part 9 builds the bench with it. The 38 % share
+       is a hand sum of k^4 over the bins.

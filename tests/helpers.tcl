@@ -1,0 +1,77 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# subcircuit reader for the project's own netlists: ports, then one entry per
+# instance with its nets, model and parameters
+proc read_subckt {path name} {
+    set text [regsub -all {\n\+} [read_file $path] " "]
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [split [regsub -all {\s+} $line " "] " "]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$keyword eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            set nets {}
+            set params {}
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                    dict set params [string tolower $key] $value
+                } else {
+                    lappend nets $word
+                }
+            }
+            lappend devices [dict create name [lindex $words 0] \
+                model [lindex $nets end] nets [lrange $nets 0 end-1] params $params]
+        }
+    }
+    if {$ports eq ""} {
+        error "no subcircuit $name in $path"
+    }
+    return [dict create ports $ports devices $devices]
+}
+
+# c = ca (w + dw) (l + dw), the kit's cap_mim_m3_1 model, lengths in um
+proc mim_capacitance {w l ca dw} {
+    foreach value [list $w $l $ca $dw] {
+        if {![string is double -strict $value]} {
+            error "mim_capacitance: '$value' is not a number"
+        }
+    }
+    return [expr {$ca * ($w + $dw) * ($l + $dw)}]
+}
+
+proc within_pct {value target pct} {
+    return [expr {abs($value - $target) <= $pct / 100.0 * abs($target)}]
+}
+
+# reads one .param of the kit's nominal capacitor corner, as written there
+proc kit_cap_param {name} {
+    global env
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_nom.spice]
+    set pattern [format {^\.param %s = \{([-+.0-9e]+)\+corner_factor} $name]
+    if {![regexp -line $pattern [read_file $path] -> value]} {
+        error "no $name in $path"
+    }
+    return $value
+}

@@ -1,0 +1,42 @@
+# Borsamp
+
+Borsamp sizes the input sampling network of switched-capacitor delta-sigma modulators and proves the result on SKY130. A Tcl sizer turns a specification (resolution, oversampling ratio, sample rate, swing) into the sampling capacitor and the switch sizes, using device constants fitted per corner from ngspice. The netlists and Magic layouts built from those sizes are judged by `signoff` against the specification tables in signoff/. The first product is the differential bottom-plate sampler with bootstrapped input switches of a second-order 1-bit modulator at 1.8 V, 5 MHz and OSR 64. The plain NMOS sampler, nsampler, is the cell on which the sizer's predictions are proved.
+
+## Commands
+
+On a fresh machine, these two commands do all set-up:
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and runs `signoff run` on each configuration |
+| `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
+
+Other targets are `make layout` (build/gds/CELL.gds), `make test` (unit tests only) and `make clean`. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | sign-off: DRC (KLayout and Magic), LVS, extraction and the specification benches |
+| Magic | layout, with the kit's device generators and magicrc |
+| netgen, KLayout | called by `signoff` |
+| ngspice | device constants and benches |
+| tclsh 8.6 with tcllib and tcltest | sizer, post scripts and tests |
+| GNU make, patch | build and fault patches |
+
+The SKY130 kit (sky130A) must lie under `PDK_ROOT`. CI installs the Debian packages that are missing and stops with a message when one of the other tools is not on the path.
+
+## Sign-off
+
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that stand in signoff/pending, the one list of unmet figures and of every row, cell and fault not built yet, each with its reason or best measured figure. No release is cut while that list holds a row.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| cells/ | SPICE netlists of the cells |
+| layout/ | Magic Tcl layout scripts |
+| signoff/ | configurations, the locked limits and the pending list |
+| tests/ | tcltest files, cases/, fixtures/, faults/ |
+| doc/ | design review table, budget |
+| .ci/run | CI |
