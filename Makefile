@@ -2,11 +2,12 @@ PDK ?= sky130A
 JOBS ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
+CORNERS = tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 CELLS = nsampler
 CONFIGS = nsampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit layout signoff test check clean
+.PHONY: all kit layout signoff constants size test test-sizer check clean
 
 all: signoff
 
@@ -28,8 +29,20 @@ signoff: layout
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
+# device constants per corner (generated, committed) and the sizes from them
+constants: $(CORNERS:%=constants-%)
+
+constants-%: | kit
+	bin/borsamp constants $*
+
+size:
+	bin/borsamp size
+
 test:
 	tclsh tests/all.tcl
+
+test-sizer:
+	tclsh tests/all.tcl tests/sizer
 
 check: signoff test
 

@@ -35,8 +35,9 @@ then. Part numbers follow the order of work in the Borsamp architecture.
        to keep 0.3 V of overdrive at every corner. Every series switch is
        sized at its real terminal voltages, and a size under the floor is
        refused.
-     - Not built yet. Part 2 builds the sizer test with vcms at 0.9 V at
-       ss_cold, which must be refused. Part 6 builds the settle bench.
+     - Sizer test switch-4.1 (vcms at 0.9 V at ss_cold is refused) and
+       switch-4.2 (vcms 0.70 V is chosen and 0.71 V is refused). The settle
+       bench is not built yet; part 6 builds it.
    * - DR3
      - The 10/0.18 um plain sampler with its gate at 1.8 V does not conduct
        above about 0.8 V at ss -40 C, so the predict rows fail by orders of
@@ -104,8 +105,9 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - medium
      - Cs is sized at the low-capacitance corner. The phase-two noise source
        sits in the reference path.
-     - Not built yet. Part 2 builds the sizer test at the low-capacitance
-       density, and part 9 the modulator's noise-only run.
+     - Sizer tests capacitor-2.1 and capacitor-2.2 (the low density sets
+       the unit side in either order). The modulator's noise-only run is not
+       built yet; part 9 builds it.
 
 Second review
 -------------

@@ -1,4 +1,5 @@
-# test runner: each *.test file of a folder runs in its own tclsh, and its
+# test runner: each *.test file of a folder and of its subfolders one level
+# down (tests/sizer/ under tests/) runs in its own tclsh, and its
 # tcltest summary line is added up. a file that dies before printing its
 # summary counts as one failure.
 #
@@ -53,7 +54,7 @@ set passed 0
 set failed 0
 set skipped 0
 set missed {}
-foreach path [lsort [glob -nocomplain -directory $folder *.test]] {
+foreach path [lsort [glob -nocomplain -directory $folder *.test */*.test]] {
     lassign [run_file $path] file_passed file_skipped file_failed names output
     incr passed $file_passed
     incr skipped $file_skipped
@@ -69,7 +70,8 @@ foreach path [lsort [glob -nocomplain -directory $folder *.test]] {
     if {$file_failed > 0} {
         puts $output
     }
-    puts [format "%-32s %3d passed %3d failed" [file tail $path] $file_passed $file_failed]
+    set name [string range $path [string length $folder]+1 end]
+    puts [format "%-32s %3d passed %3d failed" $name $file_passed $file_failed]
 }
 
 if {$passed + $failed + [llength $missed] == 0} {

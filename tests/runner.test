@@ -30,4 +30,8 @@ test runner-1.4 {a listed miss is printed and does not fail the run} -body {
     list $status [regexp -line {^listed miss: fail-1$} $output] [closing_line $output]
 } -result {0 1 {2 passed, 0 failed}}
 
+test runner-1.5 {test files one folder down are run and added up} -body {
+    run_runner [file join $cases nested] [file join $cases pending-none]
+} -result {0 {2 passed, 0 failed}}
+
 cleanupTests

@@ -1,0 +1,6 @@
+package ifneeded borsamp 0.1 [list apply {{dir} {
+    foreach file {kit constants spec capacitor switch size} {
+        source [file join $dir $file.tcl]
+    }
+    package provide borsamp 0.1
+}} $dir]

@@ -1,0 +1,62 @@
+source [file join [file dirname [info script]] sizer_helpers.tcl]
+
+set folder [file join $root build tests command]
+file delete -force $folder
+file mkdir $folder
+set borsamp [file join $root bin borsamp]
+
+proc run_borsamp {args} {
+    set status [catch {exec tclsh $::borsamp {*}$args 2>@1} output]
+    list $status [regsub {\nchild process exited abnormally$} $output ""]
+}
+
+test command-1.1 {size prints Cs, vcms and each switch with the corner that set it} -body {
+    lassign [run_borsamp size design/spec.tcl [file join $folder sizes.tcl]] status output
+    list $status [regexp -line {^Cs .* side set by \w+$} $output] [regexp -line {^vcms +0\.\d\d V} $output] \
+        {*}[lmap switch {input bottom_plate summing reference} {
+            regexp -line "^$switch +W \[0-9.\]+.* L 0.15 um, worst \[0-9\]+ ohm at (tt|ss|ff)\\w*, " $output
+        }] [regexp -line {^floating +0\.\d+ V at \w+} $output]
+} -result {0 1 1 1 1 1 1 1}
+
+test command-1.2 {the same spec gives the same sizes file, equal to the committed one} -body {
+    run_borsamp size design/spec.tcl [file join $folder again.tcl]
+    list [expr {[read_file [file join $folder sizes.tcl]] eq [read_file [file join $folder again.tcl]]}] \
+        [expr {[read_file [file join $folder sizes.tcl]] eq [read_file [file join $root design sizes.tcl]]}]
+} -result {1 1}
+
+test command-2.1 {a garbled spec stops with a message and writes nothing} -body {
+    set spec [write_spec [file join $folder word.tcl] {osr many}]
+    set out [file join $folder word-sizes.tcl]
+    lassign [run_borsamp size $spec $out] status output
+    list $status $output [file exists $out]
+} -result {1 {spec: osr is 'many', not a number} 0}
+
+test command-2.2 {a resolution the supply cannot meet stops and writes nothing} -body {
+    set spec [write_spec [file join $folder sixteen.tcl] {resolution 16}]
+    set out [file join $folder sixteen-sizes.tcl]
+    lassign [run_borsamp size $spec $out] status output
+    list $status [string match {capacitor: resolution 16 bit needs*cannot reach it} $output] [file exists $out]
+} -result {1 1 0}
+
+test command-2.3 {a spec whose vcm leaves no vcms stops and writes nothing} -body {
+    set spec [write_spec [file join $folder low.tcl] {vcm 0.5 vrefp 0.9 vrefn 0.1 swing 1.6}]
+    set out [file join $folder low-sizes.tcl]
+    lassign [run_borsamp size $spec $out] status output
+    list $status [string match {switch: *} $output] [file exists $out]
+} -result {1 1 0}
+
+test command-3.1 {constants for a corner that is not in the limits stops} -body {
+    run_borsamp constants nokit
+} -result {1 {constants: no corner nokit in signoff/sampler.limits.toml}}
+
+test command-3.2 {constants with the kit nokit stops} -body {
+    set status [catch {exec env PDK=nokit tclsh $borsamp constants tt 2>@1} output]
+    list $status [regsub {\nchild process exited abnormally$} $output ""]
+} -match glob -result {1 {kit: no nokit models under PDK_ROOT=*}}
+
+test command-3.3 {an unknown command prints the usage} -body {
+    lassign [run_borsamp nosuch] status output
+    list $status [string match usage:* $output]
+} -result {1 1}
+
+cleanupTests

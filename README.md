@@ -11,7 +11,7 @@ On a fresh machine, these two commands do all set-up:
 | `make` | builds every layout and runs `signoff run` on each configuration |
 | `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
 
-Other targets are `make layout` (build/gds/CELL.gds), `make test` (unit tests only) and `make clean`. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+Other targets are `make layout` (build/gds/CELL.gds), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
 
 ## Tools
 
@@ -34,9 +34,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 
 | path | holds |
 |---|---|
+| bin/ | borsamp, the sizer's front end |
+| sizer/ | the sizer, a Tcl package |
+| design/ | the specification, the generated constants per corner and the generated sizes |
 | cells/ | SPICE netlists of the cells |
 | layout/ | Magic Tcl layout scripts |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |
-| doc/ | design review table, budget |
+| doc/ | design review table, sizer, budget |
 | .ci/run | CI |
