@@ -7,7 +7,7 @@ CELLS = nsampler
 CONFIGS = nsampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit layout signoff constants size test test-sizer check clean
+.PHONY: all kit layout signoff constants size example test test-sizer check clean
 
 all: signoff
 
@@ -37,6 +37,9 @@ constants-%: | kit
 
 size:
 	bin/borsamp size
+
+example:
+	bin/borsamp example
 
 test:
 	tclsh tests/all.tcl

@@ -5,12 +5,20 @@ set sizes {
     spec {resolution 14 osr 64 fs 5e6 swing 1.6 vdd 1.8 vcm 0.9 vrefp 1.3 vrefn 0.5 thermal_share 0.25 settling_margin 3 overdrive_floor 0.3}
     cs {units 4 side 15.53 nominal 1.967e-12 low 1.729e-12 high 2.22e-12 needed 1.729e-12 temp 125 corner ff_cold}
     vcms 0.70
-    budget {window 9e-08 tau 2.892e-09 time_constants 10.3735 resistance 1302.8}
+    budget {window 8.93e-08 tau 2.869e-09 time_constants 10.3735 resistance 1292.7}
     switches {
         input {w 4.20 l 0.15 ron 329.4 corner ss_hot where {input 1.3 V, plate 1.3 V}}
-        bottom_plate {w 4.42 l 0.15 ron 650.6 corner ss_hot where {island 0.700 V, vcms 0.700 V}}
-        summing {w 4.42 l 0.15 ron 650.6 corner ss_hot where {island 0.700 V, vcms 0.700 V}}
-        reference {w 3.78 l 0.15 wp 14.82 ron 651.0 corner ss_cold where {reference 1.3 V, plate 1.3 V}}
+        bottom_plate {w 4.45 l 0.15 ron 646.2 corner ss_hot where {island 0.700 V, vcms 0.700 V}}
+        summing {w 4.45 l 0.15 ron 646.2 corner ss_hot where {island 0.700 V, vcms 0.700 V}}
+        reference {w 3.81 l 0.15 wp 14.94 ron 645.9 corner ss_cold where {reference 1.3 V, plate 1.3 V}}
     }
-    floating {dv 0.1322 charge 4.991e-15 node 1.887e-14 corner ff_hot where {input 0.5 V}}
+    floating {dv 0.1313 charge 4.991e-15 node 1.901e-14 corner ff_hot where {input 0.5 V}}
+    bootstrap {side 9.87 cb 1.753e-13 needed 1.751e-13 corner ff_hot share 0.9001 drive_corner ff_hot}
+    turn_off {time 1.085e-10 delay 7e-10 corner ff_hot}
+    clocks {
+        p1 {0 95}
+        p1e {0 94.3}
+        p2d {100 195}
+        p2e {100 194.3}
+    }
 }

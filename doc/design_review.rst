@@ -46,8 +46,9 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - The nsampler has its own input range, up to the level where the
        overdrive is still 0.3 V at the worst corner. Prediction outside it is
        refused.
-     - Not built yet. Part 3 prints the range, and part 4 builds the predict
-       test at 1.3 V that must fail and the predict bench.
+     - `bin/borsamp predict` prints the range, 0 to 0.699 V (set at
+       ss_cold). Sizer tests predict-2.4 and command-4.3 refuse 1.3 V. The
+       predict bench is part 4.
    * - DR4
      - Each integrator output carries the DAC term of 0.8 V, which swamps a
        straight-line pedestal fit and puts twice the fundamental into bin 0
@@ -108,6 +109,17 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - Sizer tests capacitor-2.1 and capacitor-2.2 (the low density sets
        the unit side in either order). The modulator's noise-only run is not
        built yet; part 9 builds it.
+
+Bootstrap capacitor
+-------------------
+
+The sizer takes the least bootstrap capacitor that keeps 90 % of VDD across
+the input switch's gate and source at every corner. With the 4.20/0.15 um
+input switch it is a 9.87 um square MIM of 175.3 fF at ff_hot, which gives
+90.0 % of VDD there (`make size`). The node it shares charge with holds an
+estimate of the bootstrap cell's junctions until that cell is drawn, so the
+margin is to be measured again on the cell. A capacitor ten times smaller
+keeps 47 % in the hand case of sizer test clock-3.3.
 
 Second review
 -------------

@@ -32,11 +32,27 @@ proc ::borsamp::size {spec corners settling_error} {
         error "switch: the reference gates are ratioed at tt, and there are no tt constants"
     }
     set ratio [gate_ratio [dict get $corners tt]]
-    set budget [series_budget $spec [track_window $spec] $settling_error [dict get $cs high]]
-    set switches [size_switches $spec $corners $vcms $ratio [dict get $budget resistance]]
+
+    # the delay shortens the window, and the window sets the bottom-plate
+    # switch that the delay comes from
+    set delay 0.0
+    for {set round 0} {$round < 10} {incr round} {
+        set budget [series_budget $spec [track_window $spec $delay] $settling_error [dict get $cs high]]
+        set switches [size_switches $spec $corners $vcms $ratio [dict get $budget resistance]]
+        set turn_off [bottom_plate_delay $corners $vcms [dict get $switches bottom_plate w]]
+        if {abs([dict get $turn_off delay] - $delay) < 1e-12} {
+            break
+        }
+        set delay [dict get $turn_off delay]
+    }
+    if {abs([dict get $turn_off delay] - $delay) >= 1e-12} {
+        error "clock: the bottom-plate delay did not settle in 10 rounds"
+    }
     set floating [check_floating [floating_step $spec $corners $vcms $switches]]
+    set bootstrap [bootstrap_capacitor $corners [dict get $switches input w]]
     return [dict create spec $spec cs $cs vcms $vcms ratio $ratio budget $budget \
-                switches $switches floating $floating]
+                switches $switches floating $floating turn_off $turn_off \
+                clocks [clock_table $spec $delay] bootstrap $bootstrap]
 }
 
 proc ::borsamp::format_sizes {sizes spec_name} {
@@ -66,6 +82,16 @@ proc ::borsamp::format_sizes {sizes spec_name} {
     lappend lines [format "    floating \{dv %.4f charge %.4g node %.4g corner %s where {%s}\}" \
                        [dict get $floating dv] [dict get $floating charge] [dict get $floating node] \
                        [dict get $floating corner] [dict get $floating where]]
+    lappend lines [format "    bootstrap \{side %.2f cb %.4g needed %.4g corner %s share %.4f drive_corner %s\}" \
+                       [dict get $bootstrap side] [dict get $bootstrap cb] [dict get $bootstrap needed] \
+                       [dict get $bootstrap corner] [dict get $bootstrap share] [dict get $bootstrap drive_corner]]
+    lappend lines [format "    turn_off \{time %.4g delay %.4g corner %s\}" [dict get $turn_off time] \
+                       [dict get $turn_off delay] [dict get $turn_off corner]]
+    lappend lines "    clocks \{"
+    dict for {phase edges} $clocks {
+        lappend lines "        $phase \{$edges\}"
+    }
+    lappend lines "    \}"
     lappend lines "\}"
     return [join $lines \n]
 }
@@ -95,6 +121,15 @@ proc ::borsamp::summary {sizes} {
     }
     lappend lines [format "floating     %.3f V at %s, %s" [dict get $floating dv] \
                        [dict get $floating corner] [dict get $floating where]]
+    lappend lines [format "bootstrap    %.2f um square mim, %.1f fF at %s, %.1f fF needed at %s; gate drive %.1f %% of VDD at %s" \
+                       [dict get $bootstrap side] [expr {[dict get $bootstrap cb] * 1e15}] \
+                       [dict get $bootstrap drive_corner] [expr {[dict get $bootstrap needed] * 1e15}] \
+                       [dict get $bootstrap corner] [expr {[dict get $bootstrap share] * 100}] \
+                       [dict get $bootstrap drive_corner]]
+    lappend lines [format "delay        %.1f ns between the early and late falling edges: %.2f ns turn-off at %s and %.1f ns for skew" \
+                       [expr {[dict get $turn_off delay] * 1e9}] [expr {[dict get $turn_off time] * 1e9}] \
+                       [dict get $turn_off corner] [expr {$::borsamp::skew_margin * 1e9}]]
+    lappend lines "clocks       [join [lmap {phase edges} $clocks {format {%s %s-%s ns} $phase {*}$edges}] {, }]"
     return [join $lines \n]
 }
 

@@ -44,6 +44,20 @@ proc ::borsamp::greatest {cases key} {
     return $best
 }
 
+# the case whose value under key is least; the first of equal ones wins
+proc ::borsamp::least {cases key} {
+    if {$cases eq ""} {
+        error "least: no cases"
+    }
+    set best [lindex $cases 0]
+    foreach case [lrange $cases 1 end] {
+        if {[dict get $case $key] < [dict get $best $key]} {
+            set best $case
+        }
+    }
+    return $best
+}
+
 proc ::borsamp::input_levels {spec} {
     variable input_levels
     dict with spec {}
@@ -193,12 +207,12 @@ proc ::borsamp::check_island {vcms step} {
     }
 }
 
-# the track window: half a period less the non-overlap and the time the
-# bootstrapped gate takes to reach full drive
-proc ::borsamp::track_window {spec} {
+# the track window: half a period less the non-overlap, the bottom-plate
+# delay and the time the bootstrapped gate takes to reach full drive
+proc ::borsamp::track_window {spec {delay 0.0}} {
     variable nonoverlap
     variable drive_allowance
-    set window [expr {0.5 / [dict get $spec fs] - $nonoverlap - $drive_allowance}]
+    set window [expr {0.5 / [dict get $spec fs] - $nonoverlap - $delay - $drive_allowance}]
     if {$window <= 0} {
         error "switch: fs [dict get $spec fs] Hz leaves no track window"
     }
@@ -238,10 +252,13 @@ proc ::borsamp::size_switches {spec corners vcms ratio resistance} {
 }
 
 # pfet over nfet width for equal conduction at tt
-proc ::borsamp::gate_ratio {constants} {
+proc ::borsamp::gate_ratio {constants {length ""}} {
     variable switch_length
-    set n [device_constants $constants n $switch_length]
-    set p [device_constants $constants p $switch_length]
+    if {$length eq ""} {
+        set length $switch_length
+    }
+    set n [device_constants $constants n $length]
+    set p [device_constants $constants p $length]
     return [format %.2f [expr {[dict get $n kp] / [dict get $p kp]}]]
 }
 

@@ -59,4 +59,23 @@ test command-3.3 {an unknown command prints the usage} -body {
     list $status [string match usage:* $output]
 } -result {1 1}
 
+test command-4.1 {predict prints the plain range and the three switches} -body {
+    lassign [run_borsamp predict] status output
+    list $status [regexp -line {^range +0 to 0\.699 V, .* at ss_cold$} $output] \
+        {*}[lmap kind {plain dummy cmos} {regexp -line "^$kind +\[0-9.\]+ ohm \\(" $output}]
+} -result {0 1 1 1 1}
+
+test command-4.2 {predict at one corner and level prints the three figures} -body {
+    lassign [run_borsamp predict tt 0.3] status output
+    list $status {*}[lmap key {ron tau pedestal} {regexp -line "^$key = \[0-9.e+-\]+$" $output}]
+} -result {0 1 1 1}
+
+test command-4.3 {predict outside the range is refused and prints no figure} -body {
+    run_borsamp predict tt 1.3
+} -result {1 {predict: 1.3 V is outside the plain sampler's range, 0 to 0.699 V}}
+
+test command-4.4 {predict with a garbled level or an unknown corner stops} -body {
+    list [run_borsamp predict tt 0.3V] [run_borsamp predict nokit 0.3]
+} -result {{1 {predict: level '0.3V' is not a number}} {1 {predict: no corner nokit}}}
+
 cleanupTests

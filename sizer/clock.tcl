@@ -1,0 +1,97 @@
+# bottom-plate delay for the clock table, and the bootstrap capacitor
+
+namespace eval ::borsamp {
+    variable driver_width 2.0
+    variable clock_edge 0.2e-9
+    variable clock_wiring 10e-15
+    variable delay_grid 0.1e-9
+    variable skew_margin 0.5e-9
+    variable boot_devices 3
+    variable boot_wiring 5e-15
+}
+
+# gate capacitance of one switch when on: channel and both overlaps
+proc ::borsamp::gate_load {device w l} {
+    return [expr {$w * $l * [dict get $device cox] + 2 * $w * [dict get $device cov]}]
+}
+
+# the early phase's last stage, an nfet of driver_width at full gate drive and
+# in saturation, pulls the gates of both sides' bottom-plate switches from vdd
+# down to vcms plus their threshold; half the input edge passes first
+proc ::borsamp::turn_off_time {constants vcms w} {
+    variable switch_length
+    variable driver_width
+    variable clock_edge
+    variable clock_wiring
+    set device [device_constants $constants n $switch_length]
+    set vdd [dict get $constants vdd]
+    set load [expr {2 * [gate_load $device $w $switch_length] + $clock_wiring}]
+    set off [expr {$vcms + [threshold $device $vcms]}]
+    set current [expr {[dict get $device kp] / 2.0 * $driver_width / $switch_length \
+                           * ($vdd - [dict get $device vt0]) ** 2}]
+    return [expr {$clock_edge / 2.0 + $load * ($vdd - $off) / $current}]
+}
+
+# the slowest turn-off time and a margin for skew between the buffer chains
+# of the early and late phases, rounded up to 0.1 ns
+proc ::borsamp::bottom_plate_delay {corners vcms w} {
+    variable delay_grid
+    variable skew_margin
+    set times {}
+    dict for {name constants} $corners {
+        lappend times [dict create corner $name time [turn_off_time $constants $vcms $w]]
+    }
+    set worst [greatest $times time]
+    dict set worst delay [round_up [expr {[dict get $worst time] + $skew_margin}] $delay_grid]
+    return $worst
+}
+
+proc ::borsamp::clock_table {spec delay} {
+    variable nonoverlap
+    set half [expr {0.5 / [dict get $spec fs]}]
+    set fall [expr {$half - $nonoverlap}]
+    set ns {value {format %.4g [expr {$value * 1e9}]}}
+    return [dict create \
+                p1 [list [apply $ns 0.0] [apply $ns $fall]] \
+                p1e [list [apply $ns 0.0] [apply $ns [expr {$fall - $delay}]]] \
+                p2d [list [apply $ns $half] [apply $ns [expr {$half + $fall}]]] \
+                p2e [list [apply $ns $half] [apply $ns [expr {$half + $fall - $delay}]]]]
+}
+
+# the node that the bootstrap capacitor shares its charge with: the input
+# switch's gate and, until the bootstrap cell is drawn, the junctions of
+# boot_devices devices of the input switch's width and a wiring allowance
+proc ::borsamp::boot_node {constants w} {
+    variable switch_length
+    variable boot_devices
+    variable boot_wiring
+    set device [device_constants $constants n $switch_length]
+    return [expr {[gate_load $device $w $switch_length] \
+                      + $boot_devices * $w * [junction $device 0.0] + $boot_wiring}]
+}
+
+# the least capacitor that keeps boot_share of vdd across gate and source at
+# every corner, drawn as one square mim
+proc ::borsamp::bootstrap_capacitor {corners w} {
+    variable boot_share
+    variable cs_grid
+    set needs {}
+    dict for {name constants} $corners {
+        set node [boot_node $constants $w]
+        set cb [expr {$boot_share / (1.0 - $boot_share) * $node}]
+        dict with constants mim {}
+        lappend needs [dict create corner $name cb $cb side [expr {sqrt($cb / $ca) - $dw}]]
+    }
+    set worst [greatest $needs side]
+    set side [round_up [dict get $worst side] $cs_grid]
+    set drives {}
+    dict for {name constants} $corners {
+        set cb [mim_value $constants $side $side]
+        set node [boot_node $constants $w]
+        lappend drives [dict create corner $name cb $cb share [expr {$cb / ($cb + $node)}]]
+    }
+    set weakest [least $drives share]
+    return [dict create side $side needed [dict get $worst cb] corner [dict get $worst corner] \
+                cb [dict get $weakest cb] share [dict get $weakest share] \
+                drive_corner [dict get $weakest corner]]
+}

@@ -1,0 +1,72 @@
+source [file join [file dirname [info script]] sizer_helpers.tcl]
+
+set spec [default_spec]
+
+test clock-1.1 {least: the smallest value, found last} -body {
+    dict get [::borsamp::least {{v 3} {v 2} {v 1}} v] v
+} -result 1
+
+test clock-1.2 {least: the smallest value, found first} -body {
+    dict get [::borsamp::least {{v 1} {v 3} {v 2}} v] v
+} -result 1
+
+test clock-1.3 {least of no cases is an error} -body {
+    ::borsamp::least {} v
+} -returnCodes error -result {least: no cases}
+
+# 4 * 0.15 * 8 fF + 2 * 4 * 0.2 fF = 4.8 + 1.6 = 6.4 fF
+test clock-2.1 {switch gate load by hand} -body {
+    format %.4g [::borsamp::gate_load [::borsamp::device_constants [made_up_corner c] n 0.15] 4 0.15]
+} -result 6.4e-15
+
+# load 2 * 6.4 fF + 10 fF = 22.8 fF; off below 0.7 + 0.5 = 1.2 V; driver
+# current 1e-4 * (2 / 0.15) * 1.3^2 = 2.2533 mA; 22.8 fF * 0.6 V / 2.2533 mA
+# = 6.071 ps, after half the 0.2 ns edge: 106.07 ps
+test clock-2.2 {bottom-plate turn-off time by hand} -body {
+    format %.2f [expr {[::borsamp::turn_off_time [made_up_corner c] 0.7 4] * 1e12}]
+} -result 106.07
+
+test clock-2.3 {the slowest corner sets the delay, in both orders} -body {
+    set slow [made_up_corner slow kp 1e-4]
+    set fast [made_up_corner fast kp 2e-4]
+    list [dict get [::borsamp::bottom_plate_delay [dict create slow $slow fast $fast] 0.7 4] corner] \
+        [dict get [::borsamp::bottom_plate_delay [dict create fast $fast slow $slow] 0.7 4] corner]
+} -result {slow slow}
+
+# 106.07 ps + 0.5 ns skew = 0.606 ns, rounded up to 0.7 ns
+test clock-2.4 {delay is the turn-off time and the skew margin, rounded up} -body {
+    format %.1f [expr {[dict get [::borsamp::bottom_plate_delay [dict create c [made_up_corner c]] 0.7 4] delay] * 1e9}]
+} -result 0.7
+
+test clock-2.5 {the clock table at 5 MHz with a 0.7 ns delay} -body {
+    ::borsamp::clock_table $spec 0.7e-9
+} -result {p1 {0 95} p1e {0 94.3} p2d {100 195} p2e {100 194.3}}
+
+# node: 4.2 * 0.15 * 8 fF + 2 * 4.2 * 0.2 fF = 6.72 fF of gate, 3 * 4.2 *
+# 0.5 fF = 6.3 fF of junctions and 5 fF of wiring, 18.02 fF. Cb = 9 * 18.02
+# = 162.18 fF; side sqrt(162.18 / 2) - 0.15 = 8.855, so 8.86 um, 162.36 fF;
+# the gate keeps 162.36 / 180.38 = 0.90010 of vdd
+test clock-3.1 {bootstrap capacitor by hand} -body {
+    set boot [::borsamp::bootstrap_capacitor [dict create c [made_up_corner c]] 4.2]
+    list [format %.2f [expr {[dict get $boot needed] * 1e15}]] [format %.2f [dict get $boot side]] \
+        [format %.2f [expr {[dict get $boot cb] * 1e15}]] [format %.5f [dict get $boot share]]
+} -result {162.18 8.86 162.36 0.90010}
+
+test clock-3.2 {the bootstrap keeps 90 % at every corner, in both orders of density} -body {
+    set sparse [made_up_corner sparse ca 1.78e-15]
+    set dense [made_up_corner dense ca 2.23e-15]
+    lmap pair [list [dict create sparse $sparse dense $dense] [dict create dense $dense sparse $sparse]] {
+        set boot [::borsamp::bootstrap_capacitor $pair 4.2]
+        list [dict get $boot drive_corner] [expr {[dict get $boot share] >= 0.9}] [format %.3f [dict get $boot share]]
+    }
+} -result {{sparse 1 0.900} {sparse 1 0.900}}
+
+test clock-3.3 {a tenth of the bootstrap capacitor leaves under half the drive} -body {
+    set corner [made_up_corner c]
+    set boot [::borsamp::bootstrap_capacitor [dict create c $corner] 4.2]
+    set cb [expr {[dict get $boot cb] / 10.0}]
+    set node [::borsamp::boot_node $corner 4.2]
+    format %.3f [expr {$cb / ($cb + $node)}]
+} -result 0.474
+
+cleanupTests

@@ -11,7 +11,7 @@ On a fresh machine, these two commands do all set-up:
 | `make` | builds every layout and runs `signoff run` on each configuration |
 | `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
 
-Other targets are `make layout` (build/gds/CELL.gds), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+Other targets are `make layout` (build/gds/CELL.gds), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make example` (doc/worked_example.md), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
 
 ## Tools
 

@@ -6,6 +6,8 @@ The sizer turns a specification into the sampling capacitor, the summing-side co
 |---|---|
 | `bin/borsamp constants [CORNER ...]` (`make constants`) | design/constants/CORNER.tcl for each corner of the sampler limits |
 | `bin/borsamp size [SPEC [OUT]]` (`make size`) | design/sizes.tcl from design/spec.tcl, and a summary on the terminal |
+| `bin/borsamp predict [CORNER LEVEL]` | the plain sampler's range and its alternatives, or its on-resistance, time constant and pedestal at one corner and level |
+| `bin/borsamp example` (`make example`) | doc/worked_example.md |
 
 Both outputs are generated and committed. A spec or constants file that cannot be read, and every refused size, stop the command before anything is written.
 
@@ -25,7 +27,7 @@ The in-band kT/C noise of a branch that samples in both phases, 4kT/(Cs OSR), is
 
 ## Switches
 
-The track window is half the clock period less 5 ns of non-overlap and 5 ns for the bootstrapped gate to reach full drive. A full-scale step must settle to the settling limit of the sampler (50 uV), which takes ln(swing/50 uV) time constants, and the settling margin divides the window once more. The series resistance is the time constant over the largest Cs of any corner, and half of it goes to each of the two switches in series in a phase.
+The track window runs from full gate drive to the early phase's falling edge. It is half the clock period less 5 ns of non-overlap, the bottom-plate delay and 5 ns for the bootstrapped gate to reach full drive. Because the delay follows from the bottom-plate switch and the switch from the window, the two are repeated until the delay stops changing. A full-scale step must settle to the settling limit of the sampler (50 uV), which takes ln(swing/50 uV) time constants, and the settling margin divides the window once more. The series resistance is the time constant over the largest Cs of any corner, and half of it goes to each of the two switches in series in a phase.
 
 | switch | phase | terminal voltages sized over |
 |---|---|---|
@@ -40,6 +42,32 @@ vcms is the highest level on a 10 mV grid, from vcm down, at which the bottom-pl
 
 Half the input switch's channel charge, W L Cox (0.9 VDD − Vth(Vin)), must not move the floating plates by more than 0.2 V. The node capacitance is the junctions of every switch on either plate. The plates' own parasitics are left out, so the step is overstated.
 
+## Bottom-plate delay and clocks
+
+The early phase's last buffer stage is taken as an nfet of 2 um at full gate drive and in saturation. It discharges the gates of both sides' bottom-plate switches (channel and both overlaps) and 10 fF of wiring from VDD to vcms plus the switch threshold, after half of the 0.2 ns input edge. The delay between the early and late falling edges is the slowest turn-off time over the corners plus 0.5 ns for skew between the two buffer chains, rounded up to 0.1 ns. It is written into the clock table of design/sizes.tcl.
+
+## Bootstrap capacitor
+
+The capacitor shares its charge with the input switch's gate (channel and both overlaps) and, until the bootstrap cell is drawn, with the junctions of three devices of the input switch's width and 5 fF of wiring. It is the least square MIM that keeps 90 % of VDD across gate and source at every corner, and the gate drive at that size is reported with it.
+
+## Pedestal and alternatives
+
+The pedestal of an nfet opening onto Cs is the half channel charge W L Cox (VH − Vth − Vin)/(2 Cs), with Vth at the input's source-bulk voltage, and the overlap feedthrough Cov W (VH − VL)/(Cs + Cov W). The time constant is the on-resistance times Cs and the switch's junction at the held node, and the figure of merit is the time constant times the pedestal.
+
+The plain sampler is the switch and capacitor of cells/nsampler.spice with its gate between 0 V and VDD. Its input range runs from 0 V to the highest level, on a 1 mV grid, at which the overdrive still meets the floor at every corner. A prediction outside that range is refused.
+
+The dummy alternative adds a switch of half the width, rounded up to 0.01 um, on the inverted clock with both ends on the held node. To first order it takes back the half channel charge and the feedthrough, so its predicted pedestal is what the width rounding leaves. This rests on an equal split of the channel charge, which a slow gate edge does not give. The CMOS alternative puts a pfet in parallel, wider by kp_n/kp_p at tt. The pfet's channel charge and feedthrough have the other sign, and it counts in the on-resistance only over the floor.
+
+`bin/borsamp predict` gives the greatest of each figure over five levels across the range and every corner:
+
+| switch | on-resistance | time constant | pedestal | tau × pedestal |
+|---|---|---|---|---|
+| plain 10/0.18 um | 368.2 ohm (ss_hot, 0.699 V) | 0.416 ns (ss_hot, 0.699 V) | 15.88 mV (ff_hot, 0 V) | 2.836 ns·mV (ss_hot, 0.699 V) |
+| dummy 5/0.18 um | 368.2 ohm | 0.419 ns | 0 | 0 |
+| CMOS, pfet 38.80/0.18 um | 368.2 ohm | 0.422 ns | 8.654 mV (ff_cold, 0 V) | 0.862 ns·mV (ss_hot, 0 V) |
+
+The plain range is 0 to 0.699 V, set at ss_cold. Over that range the pfet of the CMOS switch is under the floor, so it does not lower the on-resistance. It only takes back part of the feedthrough and adds load.
+
 ## Result
 
 `make size` on the committed constants prints:
@@ -48,13 +76,16 @@ Half the input switch's channel charge, W L Cox (0.9 VDD − Vth(Vin)), must not
 |---|---|---|
 | Cs | 4 × 15.53 um units, 1.967 pF at tt, 1.729 pF at ff | kT/C at 125 C needs 1.729 pF |
 | vcms | 0.70 V | bottom-plate and summing switches at the floor |
-| window, tau, series resistance | 90 ns, 2.892 ns, 1303 ohm at 2.220 pF (ss) | |
-| input switch | 4.20/0.15 um, 329 ohm | the least allowed width; the resistance needs 2.12 um (ss_hot, 1.3 V) |
-| bottom-plate switch | 4.42/0.15 um, 651 ohm | ss_hot at vcms |
-| summing-side switch | 4.42/0.15 um, 651 ohm | ss_hot at vcms |
-| reference gate | nfet 3.78/0.15 um, pfet 14.82/0.15 um, 651 ohm | ss_cold at vrefp, where only the pfet conducts (overdrive 0.307 V) |
-| floating-node step | 0.132 V | ff_hot, input 0.5 V |
+| window, tau, series resistance | 89.3 ns, 2.869 ns, 1293 ohm at 2.220 pF (ss) | |
+| input switch | 4.20/0.15 um, 329 ohm | the least allowed width; the resistance needs 2.14 um (ss_hot, 1.3 V) |
+| bottom-plate switch | 4.45/0.15 um, 646 ohm | ss_hot at vcms |
+| summing-side switch | 4.45/0.15 um, 646 ohm | ss_hot at vcms |
+| reference gate | nfet 3.81/0.15 um, pfet 14.94/0.15 um, 646 ohm | ss_cold at vrefp, where only the pfet conducts (overdrive 0.307 V) |
+| floating-node step | 0.131 V | ff_hot, input 0.5 V |
+| bootstrap capacitor | 9.87 um square, 175.3 fF | 90.0 % of VDD on the gate at ff_hot |
+| bottom-plate delay | 0.7 ns | 0.11 ns turn-off at ff_hot and 0.5 ns of skew |
+| clocks | p1 0 to 95 ns, p1e 0 to 94.3 ns, p2d 100 to 195 ns, p2e 100 to 194.3 ns | |
 
-The fitted on-resistance was compared with ngspice DC at 10 mV across the channel (tests constants-5.1 and 5.2, which require 10 %). A run of the same decks on 2026-12-24 gave 329.4 against 335.2 ohm for the 4.2 um input switch at ss_hot and 1.3 V, and 650.9 against 686.4 ohm for the 14.82 um reference pfet at ss_cold. The fit reads 2 to 5 % low, which the settling margin of 3 covers.
+The fitted on-resistance was compared with ngspice DC at 10 mV across the channel (tests constants-5.1 and 5.2, which require 10 %). A run of the same decks on 2026-12-24 gave 329.4 against 335.2 ohm for the 4.2 um input switch at ss_hot and 1.3 V, and 650.9 against 686.4 ohm for a 14.82 um reference pfet at ss_cold. The fit reads 2 to 5 % low, which the settling margin of 3 covers.
 
 The reference pfet at vrefp is 7 mV over the floor at ss_cold. A spec with vrefp above 1.3 V, or a pfet threshold a little higher, would be refused there.
