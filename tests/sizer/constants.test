@@ -113,6 +113,23 @@ test constants-4.2 {fitted zero-bias junction capacitance per width at tt by han
     within_pct [lindex [dict get $tt nfet 0.15 cj] 1] 6.686e-16 5
 } -result 1
 
+# hand calculation: cgso of the nfet_01v8 cards is 2.449e-10 F/m at tt,
+# 0.2449 fF per um of width; the fringe term cf is 1.4e-12 F/m and is left out
+test constants-4.3 {fitted overlap capacitance per width at tt by hand} -body {
+    set tt [::borsamp::read_constants [file join $root design constants tt.tcl]]
+    list [within_pct [dict get $tt nfet 0.15 cov] 2.449e-16 10] [within_pct [dict get $tt nfet 0.18 cov] 2.449e-16 10]
+} -result {1 1}
+
+# hand bounds for the pfet_01v8 cards at tt: cgso 5.249e-11 F/m and the fringe
+# cf 1.2e-11 F/m give 0.0645 fF/um; the bias-dependent overlap cgsl 9.55e-12
+# F/m adds between nothing and twice itself at zero gate-source bias, so the
+# fit must lie from 0.0645 to 0.0836 fF/um
+test constants-4.4 {fitted pfet overlap capacitance per width at tt within hand bounds} -body {
+    set tt [::borsamp::read_constants [file join $root design constants tt.tcl]]
+    set cov [dict get $tt pfet 0.15 cov]
+    expr {$cov >= 6.45e-17 && $cov <= 8.36e-17}
+} -result 1
+
 proc ron_simulated {corner type w vgate vsource vbulk} {
     set sign [expr {$type eq "n" ? 1 : -1}]
     set deck [join [list "on-resistance" [::borsamp::model_header $corner] \

@@ -89,3 +89,38 @@ The plain range is 0 to 0.699 V, set at ss_cold. Over that range the pfet of the
 The fitted on-resistance was compared with ngspice DC at 10 mV across the channel (tests constants-5.1 and 5.2, which require 10 %). A run of the same decks on 2026-12-24 gave 329.4 against 335.2 ohm for the 4.2 um input switch at ss_hot and 1.3 V, and 650.9 against 686.4 ohm for a 14.82 um reference pfet at ss_cold. The fit reads 2 to 5 % low, which the settling margin of 3 covers.
 
 The reference pfet at vrefp is 7 mV over the floor at ss_cold. A spec with vrefp above 1.3 V, or a pfet threshold a little higher, would be refused there.
+
+## Proof on the plain sampler
+
+The predict bench (benches/predict/predict.tcl, a command bench of signoff/nsampler.toml) holds the sizer's plain-sampler figures against ngspice on the extracted nsampler at each of the seven corners. It takes the input range, the five levels across it and the predictions from the package, which are the figures that `bin/borsamp predict CORNER LEVEL` prints. A level outside the range is refused by the sizer, and the bench then exits with that error and prints no figure. Each corner makes three ngspice runs with one thread, in ron/, step/ and edge/ under the corner's run folder.
+
+| figure | simulation | read as |
+|---|---|---|
+| on-resistance | `op`, gate at VDD, input at the level, out 10 mV above it | 10 mV over the current in the input source |
+| time constant | transient, gate at VDD, input stepping down by 10 mV onto the level in 1 ps | least-squares slope of ln(out − in) while it falls from 5 mV to 0.5 mV |
+| pedestal | transient, input at the level, gate falling from VDD to 0 V in 20 ps | out − in 1 ns after the edge less out − in at its start, as a magnitude |
+
+Out is kept above the input in the DC and step runs, so the input is the source terminal and sits at the level, as the sizer assumes for Vgs and Vsb, and no junction is forward biased at 0 V. The transient runs use a maximum time step of 1 ps against a shortest simulated time constant of 57 ps, with reltol 1e-6, vntol 1 nV and abstol 1 fA. At tt, ngspice's default tolerances and a 0.25 ps step each moved the time constants by less than 0.01 % and the pedestals by less than 0.5 uV, and a fit window of 2 mV to 0.1 mV lowered the time constants by up to 0.3 %. The held level drifts by about 0.1 uV/ns at ff_hot. The 20 ps edge is fast against every time constant, as the sizer's formula assumes. At tt and 0 V a 2 ps edge raised the pedestal by 1.9 % and a 200 ps edge lowered it by 15 %.
+
+The error of a figure is |simulated − predicted| / simulated, and each row is the greatest over the five levels (0, 0.1747, 0.3495, 0.5242 and 0.699 V). The bench also prints every level's values as level_lN, ron_sim_lN, ron_pred_lN, tau_sim_lN, tau_pred_lN, pedestal_sim_lN and pedestal_pred_lN (N = 0 to 4, in V, ohm and s).
+
+### Result
+
+`signoff run signoff/nsampler.toml -j 2` on commit dee96ae with the bench added gave these errors in percent. Every worst figure falls at 0 V, where the channel carries the most charge and the fitted on-resistance is furthest off. Mismatch was not simulated.
+
+| corner | ron_error_pct | tau_error_pct | pedestal_error_pct |
+|---|---|---|---|
+| tt | 7.29 | 11.86 | 12.36 |
+| tt_cold | 7.52 | 11.96 | 13.61 |
+| tt_hot | 7.53 | 12.19 | 15.91 |
+| ss_cold | 7.31 | 11.22 | 11.48 |
+| ss_hot | 6.80 | 10.95 | 15.07 |
+| ff_cold | 8.60 | 13.61 | 15.35 |
+| ff_hot | 7.74 | 13.04 | 17.70 |
+| limit | 25 | 25 | 50 |
+
+Every row is met at every corner. That run ended SIGNOFF FAIL only because signoff/pending still listed the three nsampler:spec rows as not built. With those rows taken out, a second run of the same command ended SIGNOFF PASS nsampler with the same figures.
+
+The predicted on-resistance is low by 6.8 to 8.6 % at 0 V, high by 4.9 to 5.7 % at 0.5242 V and within 6.6 % elsewhere, which is the shape error of the square-law fit at L = 0.18 um. The simulated time constant is higher than predicted by 10.9 to 13.6 % at 0 V. That is the on-resistance error plus the extracted wiring on out (48.2 fF to vss and 1.6 fF to in, about 5 % of Cs), which the prediction, Cs + W Cj(Vin), leaves out. On the schematic netlist at tt and 0 V, the simulated time constant is within 1 % of the simulated on-resistance times the MIM capacitance (test predict-4.1).
+
+The simulated pedestal is lower than predicted by 0.5 to 18 %, most at 0 V and at the hot corners. The wiring takes about 5 %. The rest comes from the channel-charge term. The fitted vt0 is 60 to 130 mV below the model's own threshold at zero bias (0.621 against 0.704 V at tt, 0.540 against 0.612 V at ff_hot), because the fit trades vt0 against kp. The model's channel charge of a 10/0.18 um device at 1.8 V gate drive, taken as its gate charge less the fitted overlap charge, is 13.4 to 13.9 fC, while W L Cox (VH − vt0) gives 16.0 to 17.6 fC (19 % over at tt, 28 % at ff_hot). At 0.699 V, where the overlap feedthrough is two thirds of the prediction, the error at tt is 2.8 %.
