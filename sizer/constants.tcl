@@ -107,14 +107,16 @@ proc ::borsamp::constants_deck {corner} {
     return [join $cards \n]
 }
 
-# runs one deck in its own folder with one thread, and returns what it printed
-proc ::borsamp::run_ngspice {folder deck} {
+# runs one deck in its own folder with one thread, and returns what it
+# printed. init adds lines to the folder's .spiceinit. a line of stdout or
+# stderr that reports an error fails the run even when ngspice exits with 0.
+proc ::borsamp::run_ngspice {folder deck {init {}}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice: not on PATH"
     }
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset num_threads=1"
+    puts $channel [join [list "set ngbehavior=hsa" "set num_threads=1" {*}$init] \n]
     close $channel
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
@@ -132,8 +134,9 @@ proc ::borsamp::run_ngspice {folder deck} {
     if {$status} {
         error "ngspice: run in $folder failed: $message"
     }
-    if {[regexp -line {^Error[^\n]*|^.*(no such vector|not found)[^\n]*} "$output\n$errors" line]} {
-        error "ngspice: run in $folder: $line"
+    set pattern {^\s*(Error|ERROR|Fatal|FATAL)|error:|not found|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|is not a valid|no such command|Undefined parameter|Too (few|many) parameters|measure .* failed}
+    if {[regexp -line -- $pattern "$output\n$errors" line]} {
+        error "ngspice: run in $folder: [string trim $line]"
     }
     return $output
 }

@@ -30,32 +30,27 @@ proc ::borsamp::overdrive {device vgs vsb} {
     return [expr {$vgs - [threshold $device [expr {max($vsb, 0.0)}]]}]
 }
 
-# the case whose value under key is greatest; the first of equal ones wins
-proc ::borsamp::greatest {cases key} {
+# the case whose value under key comes first by order (> or <); the first of
+# equal ones wins
+proc ::borsamp::extreme {cases key order name} {
     if {$cases eq ""} {
-        error "greatest: no cases"
+        error "$name: no cases"
     }
     set best [lindex $cases 0]
     foreach case [lrange $cases 1 end] {
-        if {[dict get $case $key] > [dict get $best $key]} {
+        if {[::tcl::mathop::$order [dict get $case $key] [dict get $best $key]]} {
             set best $case
         }
     }
     return $best
 }
 
-# the case whose value under key is least; the first of equal ones wins
+proc ::borsamp::greatest {cases key} {
+    extreme $cases $key > greatest
+}
+
 proc ::borsamp::least {cases key} {
-    if {$cases eq ""} {
-        error "least: no cases"
-    }
-    set best [lindex $cases 0]
-    foreach case [lrange $cases 1 end] {
-        if {[dict get $case $key] < [dict get $best $key]} {
-            set best $case
-        }
-    }
-    return $best
+    extreme $cases $key < least
 }
 
 proc ::borsamp::input_levels {spec} {
@@ -169,7 +164,6 @@ proc ::borsamp::switch_resistance {cases switch corners floor} {
 # switches keep the floor at every corner, with the island above its floor
 proc ::borsamp::choose_vcms {spec corners} {
     variable vcms_grid
-    variable island_floor
     dict with spec {}
     set step [expr {$swing / 2.0}]
     set count [expr {int(round($vcm / $vcms_grid))}]

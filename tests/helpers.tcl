@@ -12,6 +12,23 @@ proc read_file {path} {
     return $text
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# one [[corner]] of a limits file, read by the sizer's package
+proc corner_named {limits name} {
+    foreach corner [::borsamp::read_corners $limits] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name in $limits"
+}
+
 # subcircuit reader for the project's own netlists: ports, then one entry per
 # instance with its nets, model and parameters
 proc read_subckt {path name} {

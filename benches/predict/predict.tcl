@@ -40,44 +40,10 @@ proc ::predict::predictions {setup levels} {
     }]
 }
 
-proc ::predict::write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
 # a hung run is ended by signoff's own limit on the bench
 proc ::predict::run_ngspice {folder deck} {
-    if {[auto_execok ngspice] eq ""} {
-        error "predict: ngspice is not on PATH"
-    }
-    file mkdir $folder
-    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10"
-    write_file [file join $folder deck.sp] $deck
-    set command [list ngspice -b deck.sp]
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec {*}$command > run.log 2> run.err} message options]
-    cd $here
-
-    set log [file join $folder run.log]
-    if {[file exists $log]} {
-        set channel [open $log]
-        set output [read $channel]
-        close $channel
-    } else {
-        set output ""
-    }
-    if {$status} {
-        error "predict: ngspice in $folder failed: $message"
-    }
-    set channel [open [file join $folder run.err]]
-    set errors [read $channel]
-    close $channel
-    set pattern {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|is not a valid|no such command|Undefined parameter|Too (few|many) parameters|measure .* failed}
-    if {[regexp -line -- $pattern "$output\n$errors" line]} {
-        error "predict: ngspice in $folder: [string trim $line]"
+    if {[catch {::borsamp::run_ngspice $folder $deck {"set numdgt=10"}} output]} {
+        error "predict: $output"
     }
     return $output
 }
@@ -209,15 +175,7 @@ proc ::predict::fit_tau {times errors step after} {
     if {$count < $fit_points} {
         error "predict: $count time points between the thresholds, too few to fit"
     }
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-    }
-    set slope [expr {$sxy / $sxx}]
+    set slope [lindex [::borsamp::line_fit $xs $ys] 0]
     if {$slope >= 0} {
         error "predict: the step error does not decay"
     }

@@ -7,23 +7,7 @@ file mkdir $folder
 set netlist [file join $root cells nsampler.spice]
 set bench [file join $root benches predict predict.tcl]
 
-proc corner_named {name} {
-    foreach corner [::borsamp::read_corners [file join $::root signoff nsampler.limits.toml]] {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "no corner $name"
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-set header [write_text [file join $folder tt.spice] "[::borsamp::model_header [corner_named tt]]\n"]
+set header [write_text [file join $folder tt.spice] "[::borsamp::model_header [corner_named [file join $root signoff nsampler.limits.toml] tt]]\n"]
 
 # the bench as signoff starts it, from the project root
 proc run_bench {name corner netlist} {

@@ -4,22 +4,6 @@ set folder [file join $root build tests constants]
 file mkdir $folder
 set limits [file join $root signoff sampler.limits.toml]
 
-proc corner_named {name} {
-    foreach corner [::borsamp::read_corners $::limits] {
-        if {[dict get $corner name] eq $name} {
-            return $corner
-        }
-    }
-    error "no corner $name"
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 test constants-1.1 {line fit by hand: y = 2x + 1} -body {
     lmap value [lrange [::borsamp::line_fit {0 1 2 3} {1 3 5 7}] 0 1] {format %.6f $value}
 } -result {2.000000 1.000000}
@@ -85,14 +69,14 @@ test constants-3.2 {an unset PDK_ROOT is refused} -body {
 } -result {1 {kit: PDK_ROOT is not set}}
 
 test constants-3.3 {ss_cold takes the high resistor and capacitor files at -40 C} -body {
-    set header [::borsamp::model_header [corner_named ss_cold]]
+    set header [::borsamp::model_header [corner_named $::limits ss_cold]]
     list [regexp {parameters_res_high\.spice} $header] [regexp {parameters_cap_high\.spice} $header] \
         [regexp {res_high__cap_high\.spice} $header] [regexp {_nom\.spice|typical} $header] \
         [lindex [split $header \n] end]
 } -result {1 1 1 0 {.temp -40}}
 
 test constants-3.4 {an unknown process section is an error} -body {
-    ::borsamp::model_header [dict replace [corner_named tt] process nokit]
+    ::borsamp::model_header [dict replace [corner_named $::limits tt] process nokit]
 } -returnCodes error -result {kit: no section nokit in sky130.lib.spice}
 
 # hand calculation: eps_ox / toxe = 3.9 * 8.854e-12 / 4.148e-9 = 8.325 fF/um2
@@ -148,7 +132,7 @@ test constants-5.1 {fitted on-resistance against ngspice DC at ss_hot, nfet at 1
     set constants [::borsamp::read_constants [file join $root design constants ss_hot.tcl]]
     set n [::borsamp::device_constants $constants n 0.15]
     set predicted [expr {0.15 / ([dict get $n kp] * 4.2 * [::borsamp::overdrive $n 1.62 1.3])}]
-    set simulated [ron_simulated [corner_named ss_hot] n 4.2 2.92 1.3 0]
+    set simulated [ron_simulated [corner_named $::limits ss_hot] n 4.2 2.92 1.3 0]
     within_pct $predicted $simulated 10
 } -result 1
 
@@ -156,12 +140,12 @@ test constants-5.2 {fitted on-resistance against ngspice DC at ss_cold, pfet at 
     set constants [::borsamp::read_constants [file join $root design constants ss_cold.tcl]]
     set p [::borsamp::device_constants $constants p 0.15]
     set predicted [expr {0.15 / ([dict get $p kp] * 14.82 * [::borsamp::overdrive $p 1.3 0.5])}]
-    set simulated [ron_simulated [corner_named ss_cold] p 14.82 0 1.3 1.8]
+    set simulated [ron_simulated [corner_named $::limits ss_cold] p 14.82 0 1.3 1.8]
     within_pct $predicted $simulated 10
 } -result 1
 
 test constants-6.1 {the committed tt constants equal a fresh fit} -body {
-    set path [::borsamp::make_constants [corner_named tt] [file join $folder run_tt] [file join $folder out]]
+    set path [::borsamp::make_constants [corner_named $::limits tt] [file join $folder run_tt] [file join $folder out]]
     expr {[read_file $path] eq [read_file [file join $root design constants tt.tcl]]}
 } -result 1
 
