@@ -11,3 +11,6 @@ set vrefn 0.5
 set thermal_share 0.25
 set settling_margin 3
 set overdrive_floor 0.3
+
+# a tenth of this width, the input-width fault, must still be a legal nfet_01v8
+set input_min_width 4.2

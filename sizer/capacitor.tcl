@@ -22,11 +22,13 @@ proc ::borsamp::round_up {value grid} {
     return [expr {ceil($value / $grid - 1e-9) * $grid}]
 }
 
-# mim constants by corner name; the corner needing the largest unit sets it
+# mim constants by corner name; the corner needing the largest unit sets it,
+# and a unit is never drawn under the kit's least mim side
 proc ::borsamp::size_capacitor {spec temps mims} {
     variable cs_units
     variable cs_grid
     variable max_mim_area
+    variable mim_min_side
     set hottest [tcl::mathfunc::max {*}[dict values $temps]]
     set needed [capacitor_needed $spec $hottest]
 
@@ -43,7 +45,8 @@ proc ::borsamp::size_capacitor {spec temps mims} {
             set setter $corner
         }
     }
-    set side [round_up $side $cs_grid]
+    set at_least [expr {$side < $mim_min_side}]
+    set side [round_up [expr {max($side, $mim_min_side)}] $cs_grid]
 
     set values [dict create]
     dict for {corner mim} $mims {
@@ -56,7 +59,7 @@ proc ::borsamp::size_capacitor {spec temps mims} {
                    [dict get $spec resolution] [expr {$needed * 1e12}] $area $max_mim_area [dict get $spec swing]]
     }
     return [dict create needed $needed temp $hottest units $cs_units side $side \
-                corner $setter values $values \
+                corner $setter at_least $at_least values $values \
                 low [tcl::mathfunc::min {*}[dict values $values]] \
                 high [tcl::mathfunc::max {*}[dict values $values]]]
 }

@@ -71,10 +71,11 @@ proc ::borsamp::boot_node {constants w} {
 }
 
 # the least capacitor that keeps boot_share of vdd across gate and source at
-# every corner, drawn as one square mim
+# every corner, drawn as one square mim no smaller than the kit allows
 proc ::borsamp::bootstrap_capacitor {corners w} {
     variable boot_share
     variable cs_grid
+    variable mim_min_side
     set needs {}
     dict for {name constants} $corners {
         set node [boot_node $constants $w]
@@ -83,7 +84,7 @@ proc ::borsamp::bootstrap_capacitor {corners w} {
         lappend needs [dict create corner $name cb $cb side [expr {sqrt($cb / $ca) - $dw}]]
     }
     set worst [greatest $needs side]
-    set side [round_up [dict get $worst side] $cs_grid]
+    set side [round_up [expr {max([dict get $worst side], $mim_min_side)}] $cs_grid]
     set drives {}
     dict for {name constants} $corners {
         set cb [mim_value $constants $side $side]

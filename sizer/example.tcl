@@ -11,7 +11,7 @@ namespace eval ::borsamp {
 proc ::borsamp::example_figures {} {
     variable example
     dict with example {}
-    set device [dict create kp 1e-4 vt0 $vth gamma 0.0 phi 0.7 cov $cov cox $cox]
+    set device [dict create kp 1e-4 vt0 $vth gamma 0.0 phi 0.7 cov $cov cox $cox vth [list 0.0 $vth]]
     set step [pedestal $device $w $l $cs $vh $vl $vin]
     # the channel term falls by W L Cox / (2 Cs) for each volt of input
     set gain [expr {$w * $l * $cox / (2.0 * $cs)}]

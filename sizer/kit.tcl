@@ -1,6 +1,11 @@
 # corners from the locked limits and model headers from the kit
 
-namespace eval ::borsamp {}
+# least drawn sizes of the kit's device generators, in um
+namespace eval ::borsamp {
+    variable kit_min_width 0.42
+    variable mim_min_side 2.0
+    variable mim_max_side 30.0
+}
 
 # the [[corner]] and [[spec]] tables of a limits file, as a list of
 # {table fields} pairs. strings, numbers, booleans and lists of strings are

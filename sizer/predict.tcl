@@ -45,7 +45,7 @@ proc ::borsamp::plain_range {corners length vh floor} {
     dict for {name constants} $corners {
         set device [device_constants $constants n $length]
         if {[overdrive $device $vh 0.0] < $floor} {
-            error [format "predict: the plain switch is under the %.2f V floor at 0 V at %s" $floor $name]
+            error [format "predict: the plain switch is under the %g V overdrive_floor at 0 V at %s" $floor $name]
         }
         set level 0.0
         for {set i 1} {[overdrive $device [expr {$vh - $i * $range_step}] [expr {$i * $range_step}]] >= $floor} {incr i} {
@@ -56,13 +56,13 @@ proc ::borsamp::plain_range {corners length vh floor} {
             set setter $name
         }
     }
-    return [dict create low 0.0 high [format %.3f $high] corner $setter]
+    return [dict create low 0.0 high [format %.3f $high] corner $setter floor $floor]
 }
 
 proc ::borsamp::check_level {range vin} {
     if {$vin < [dict get $range low] || $vin > [dict get $range high]} {
-        error [format "predict: %g V is outside the plain sampler's range, %g to %g V" \
-                   $vin [dict get $range low] [dict get $range high]]
+        error [format "predict: %g V is outside the plain sampler's range, %g to %g V, which overdrive_floor %g V sets at %s" \
+                   $vin [dict get $range low] [dict get $range high] [dict get $range floor] [dict get $range corner]]
     }
 }
 
@@ -74,13 +74,13 @@ proc ::borsamp::levels_across {range count} {
     }]
 }
 
-# nfet opening onto cs: half its channel charge with the threshold at the
-# input's source-bulk voltage, and the overlap feedthrough. both push the
+# nfet opening onto cs: half its channel charge with the model's threshold at
+# the input's source-bulk voltage, and the overlap feedthrough. both push the
 # held level down and are given as magnitudes.
 proc ::borsamp::pedestal {device w l cs vh vl vin} {
-    set vov [overdrive $device [expr {$vh - $vin}] $vin]
+    set vov [channel_overdrive $device [expr {$vh - $vin}] $vin]
     if {$vov <= 0} {
-        error [format "predict: the switch is off at %g V" $vin]
+        error [format "predict: the switch is under the model's threshold at %g V, inside the range that overdrive_floor allows" $vin]
     }
     set overlap [expr {[dict get $device cov] * $w}]
     set channel [expr {$w * $l * [dict get $device cox] * $vov / (2.0 * $cs)}]
@@ -115,7 +115,7 @@ proc ::borsamp::predict_dummy {constants sampler range vh vl vin} {
     set device [device_constants $constants n $switch_l]
     set wd [format %.2f [round_up [expr {$switch_w / 2.0}] $width_grid]]
     set cs [dict get $plain cs]
-    set vov [overdrive $device [expr {$vh - $vin}] $vin]
+    set vov [channel_overdrive $device [expr {$vh - $vin}] $vin]
     set cox [dict get $device cox]
     set cov [dict get $device cov]
     set load [expr {$cs + ($switch_w + 2 * $wd) * [junction $device $vin] + 2 * $cov * $wd}]
@@ -141,6 +141,8 @@ proc ::borsamp::predict_cmos {constants sampler range vh vl vin ratio floor} {
     set cs [mim_value $constants $cap_w $cap_l]
     set vovn [overdrive $n [expr {$vh - $vin}] $vin]
     set vovp [overdrive $p [expr {$vin - $vl}] [expr {$vdd - $vin}]]
+    set chargen [channel_overdrive $n [expr {$vh - $vin}] $vin]
+    set chargep [channel_overdrive $p [expr {$vin - $vl}] [expr {$vdd - $vin}]]
     set conductance 0.0
     foreach {device width vov} [list $n $switch_w $vovn $p $wp $vovp] {
         if {$vov >= $floor} {
@@ -148,13 +150,13 @@ proc ::borsamp::predict_cmos {constants sampler range vh vl vin ratio floor} {
         }
     }
     if {$conductance <= 0} {
-        error [format "predict: the CMOS switch is under the floor at %g V" $vin]
+        error [format "predict: the CMOS switch is under the %g V overdrive_floor at %g V" $floor $vin]
     }
     set ron [expr {1.0 / $conductance}]
     set overlap [expr {[dict get $n cov] * $switch_w + [dict get $p cov] * $wp}]
     set load [expr {$cs + $switch_w * [junction $n $vin] + $wp * [junction $p [expr {$vdd - $vin}]]}]
-    set charge [expr {$switch_l * ($switch_w * [dict get $n cox] * max($vovn, 0.0) \
-                                   - $wp * [dict get $p cox] * max($vovp, 0.0)) / 2.0}]
+    set charge [expr {$switch_l * ($switch_w * [dict get $n cox] * max($chargen, 0.0) \
+                                   - $wp * [dict get $p cox] * max($chargep, 0.0)) / 2.0}]
     set feed [expr {([dict get $n cov] * $switch_w - [dict get $p cov] * $wp) * ($vh - $vl)}]
     set total [expr {abs($charge + $feed) / ($cs + $overlap)}]
     set tau [expr {$ron * $load}]

@@ -3,7 +3,7 @@
 
 namespace eval ::borsamp {
     variable spec_keys {resolution osr fs swing vdd vcm vrefp vrefn thermal_share
-        settling_margin overdrive_floor}
+        settling_margin overdrive_floor input_min_width}
 }
 
 proc ::borsamp::read_spec {path} {
@@ -35,6 +35,7 @@ proc ::borsamp::read_spec {path} {
 
 proc ::borsamp::check_spec {spec} {
     variable spec_keys
+    variable kit_min_width
     foreach key $spec_keys {
         if {![dict exists $spec $key]} {
             error "spec: no $key"
@@ -54,7 +55,7 @@ proc ::borsamp::check_spec {spec} {
     if {$osr < 2} {
         error "spec: osr is $osr, under 2"
     }
-    foreach key {fs swing vdd thermal_share settling_margin overdrive_floor} {
+    foreach key {fs swing vdd thermal_share settling_margin overdrive_floor input_min_width} {
         if {[dict get $spec $key] <= 0} {
             error "spec: $key is [dict get $spec $key], not positive"
         }
@@ -64,6 +65,9 @@ proc ::borsamp::check_spec {spec} {
     }
     if {$settling_margin < 1} {
         error "spec: settling_margin is $settling_margin, under 1"
+    }
+    if {$input_min_width < $kit_min_width - 1e-9} {
+        error "spec: input_min_width $input_min_width um is under the kit's least nfet_01v8 width, $kit_min_width um"
     }
     if {$overdrive_floor >= $vdd} {
         error "spec: overdrive_floor $overdrive_floor is not under vdd $vdd"
@@ -77,10 +81,10 @@ proc ::borsamp::check_spec {spec} {
         error "spec: vrefp $vrefp and vrefn $vrefn must lie in order inside the 0 to $vdd V supply"
     }
     if {abs(($vrefp + $vrefn) / 2.0 - $vcm) > 1e-3} {
-        error "spec: the reference common mode [expr {($vrefp + $vrefn) / 2.0}] V is not vcm $vcm V"
+        error "spec: the reference common mode of vrefp and vrefn, [expr {($vrefp + $vrefn) / 2.0}] V, is not vcm $vcm V"
     }
     if {abs(($vrefp - $vrefn) - $swing / 2.0) > 1e-3} {
-        error "spec: the DAC step [expr {$vrefp - $vrefn}] V is not half the swing $swing V"
+        error "spec: the DAC step vrefp - vrefn, [expr {$vrefp - $vrefn}] V, is not half the swing $swing V"
     }
     return [dict create {*}[concat {*}[lmap key $spec_keys {list $key [dict get $spec $key]}]]]
 }

@@ -4,8 +4,6 @@
 namespace eval ::borsamp {
     variable switch_length 0.15
     variable width_grid 0.01
-    variable min_width 0.42
-    variable input_min_width 4.2
     variable nonoverlap 5e-9
     variable drive_allowance 5e-9
     variable boot_share 0.9
@@ -135,7 +133,7 @@ proc ::borsamp::case_conductance {case constants floor} {
     }
     if {$total <= 0} {
         lassign $worst vov which
-        error [format "switch: %s switch is under the %.2f V overdrive floor at %s, %s: %s overdrive %.4f V" \
+        error [format "switch: %s switch is under the %g V overdrive_floor at %s, %s: %s overdrive %.4f V" \
                    [dict get $case switch] $floor [dict get $constants corner] \
                    [dict get $case where] $which $vov]
     }
@@ -189,14 +187,15 @@ proc ::borsamp::choose_vcms {spec corners} {
             return [format %.2f $vcms]
         }
     }
-    error "switch: no vcms from $vcm V down keeps the bottom-plate switch over the floor"
+    error "switch: no vcms from vcm $vcm V down keeps the bottom-plate and summing switches over the $overdrive_floor V overdrive_floor"
 }
 
+# the island steps down by half the swing when the input-side plate moves
 proc ::borsamp::check_island {vcms step} {
     variable island_floor
     set low [expr {$vcms - $step}]
     if {$low < $island_floor - 1e-9} {
-        error [format "switch: vcms %.3f V lets the island fall to %.3f V in the %.2f V transfer step, under %.1f V" \
+        error [format "switch: vcms %.3f V lets the island fall to %.3f V in the %.2f V transfer step that the swing sets, under %.1f V" \
                    $vcms $low $step $island_floor]
     }
 }
@@ -226,15 +225,14 @@ proc ::borsamp::series_budget {spec window settling_error cs_high} {
 proc ::borsamp::size_switches {spec corners vcms ratio resistance} {
     variable switch_length
     variable width_grid
-    variable min_width
-    variable input_min_width
+    variable kit_min_width
     set cases [switch_cases $spec $vcms $ratio]
     set floor [dict get $spec overdrive_floor]
     set share [expr {$resistance / 2.0}]
     set result [dict create]
     foreach switch {input bottom_plate summing reference} {
         set worst [switch_resistance $cases $switch $corners $floor]
-        set least [expr {$switch eq "input" ? $input_min_width : $min_width}]
+        set least [expr {$switch eq "input" ? [dict get $spec input_min_width] : $kit_min_width}]
         set needed [expr {[dict get $worst rw] / $share}]
         set w [round_up [expr {max($needed, $least)}] $width_grid]
         dict set result $switch [dict create w [format %.2f $w] l $switch_length \
@@ -272,10 +270,55 @@ proc ::borsamp::junction {device vsb} {
     return [lindex $last 1]
 }
 
+# the model's threshold from the operating points of the constants deck,
+# interpolated in source-bulk voltage; past the table's end its last segment
+# is extended, and a source below the bulk is taken at zero bias
+proc ::borsamp::model_threshold {device vsb} {
+    if {![dict exists $device vth]} {
+        error "constants: no model threshold in the constants (run make constants)"
+    }
+    set table [dict get $device vth]
+    if {[llength $table] < 2 || [llength $table] % 2} {
+        error "constants: the model threshold table '$table' is not pairs of numbers"
+    }
+    set before ""
+    foreach {v t} $table {
+        if {![string is double -strict $v] || ![string is double -strict $t]} {
+            error "constants: the model threshold table '$table' is not pairs of numbers"
+        }
+        if {$before ne "" && $v <= $before} {
+            error "constants: the model threshold table '$table' does not rise in source-bulk voltage"
+        }
+        set before $v
+    }
+    set vsb [expr {max($vsb, 0.0)}]
+    set previous ""
+    foreach {v t} $table {
+        if {$vsb <= $v} {
+            if {$previous eq ""} {
+                return $t
+            }
+            lassign $previous v0 t0
+            return [expr {$t0 + ($t - $t0) * ($vsb - $v0) / ($v - $v0)}]
+        }
+        set previous [list $v $t]
+    }
+    if {[llength $table] == 2} {
+        return [lindex $table 1]
+    }
+    lassign [lrange $table end-3 end] v0 t0 v1 t1
+    return [expr {$t1 + ($t1 - $t0) * ($vsb - $v1) / ($v1 - $v0)}]
+}
+
+proc ::borsamp::channel_overdrive {device vgs vsb} {
+    return [expr {$vgs - [model_threshold $device $vsb]}]
+}
+
 # half the input switch's channel charge lands on the two floating plates
-# when it opens after the bottom-plate switch. the node capacitance counts
-# the junctions of every switch on either plate and leaves out the plates'
-# own parasitics, so the step is overstated.
+# when it opens after the bottom-plate switch. the charge takes the fitted
+# threshold, which lies under the model's, and the node capacitance counts
+# the junctions of every switch on either plate but not the plates' own
+# parasitics, so the step is overstated on both counts.
 proc ::borsamp::floating_step {spec corners vcms switches} {
     variable switch_length
     variable boot_share
@@ -299,13 +342,18 @@ proc ::borsamp::floating_step {spec corners vcms switches} {
                                charge $charge node $node dv [expr {$charge / 2.0 / $node}]]
         }
     }
-    return [greatest $steps dv]
+    set worst [greatest $steps dv]
+    dict set worst width $wi
+    dict set worst key [expr {[dict get $switches input needed] < [dict get $switches input least] \
+                                  ? "input_min_width" : "settling_margin"}]
+    return $worst
 }
 
 proc ::borsamp::check_floating {step} {
     variable floating_bound
     if {[dict get $step dv] > $floating_bound} {
-        error [format "switch: half the input switch's channel charge, %.3g fC, moves the floating plates by %.3f V through %.3g fF at %s, %s; the bound is %.1f V" \
+        error [format "switch: half the channel charge of the %s um input switch, whose width %s sets, %.3g fC, moves the floating plates by %.3f V through %.3g fF at %s, %s; the bound is %.1f V" \
+                   [dict get $step width] [dict get $step key] \
                    [expr {[dict get $step charge] / 2e-15}] [dict get $step dv] \
                    [expr {[dict get $step node] * 1e15}] [dict get $step corner] \
                    [dict get $step where] $floating_bound]

@@ -92,3 +92,38 @@ proc kit_cap_param {name} {
     }
     return $value
 }
+
+# one default of a device generator in the kit's magic script, such as the
+# least width wmin of sky130_fd_pr__nfet_01v8; the defaults proc is cut out
+# whole and run in a safe interpreter
+proc kit_generator_default {device key} {
+    global env
+    set path [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tcl]
+    set text [read_file $path]
+    set start [string first "proc sky130::${device}_defaults " $text]
+    if {$start < 0} {
+        error "no defaults of $device in $path"
+    }
+    set end [string first \n $text $start]
+    while {![info complete [string range $text $start $end]]} {
+        set next [string first \n $text [expr {$end + 1}]]
+        if {$next < 0} {
+            error "the defaults of $device in $path do not end"
+        }
+        set end $next
+    }
+    set interp [interp create -safe]
+    $interp eval {namespace eval sky130 {}}
+    set status [catch {
+        $interp eval [string range $text $start $end]
+        $interp eval [list sky130::${device}_defaults]
+    } defaults]
+    interp delete $interp
+    if {$status} {
+        error "the defaults of $device in $path cannot be run: $defaults"
+    }
+    if {![dict exists $defaults $key]} {
+        error "the defaults of $device have no $key"
+    }
+    return [dict get $defaults $key]
+}

@@ -99,7 +99,7 @@ test predict-2.7 {a decay that does not reach the lower threshold is an error} -
 
 test predict-3.1 {the sizer refuses a level outside the range, and the bench passes it on} -body {
     ::predict::predictions [::predict::setup $root tt] {0.0 1.3}
-} -returnCodes error -result {predict: 1.3 V is outside the plain sampler's range, 0 to 0.699 V}
+} -returnCodes error -result {predict: 1.3 V is outside the plain sampler's range, 0 to 0.699 V, which overdrive_floor 0.3 V sets at ss_cold}
 
 test predict-3.2 {five levels from 0 V to the top of the range} -body {
     dict get [::predict::setup $root tt] levels
@@ -125,14 +125,14 @@ test predict-4.1 {simulated tau matches simulated on-resistance times the netlis
 } -match glob -result {1 *}
 
 # hand calculation at tt, 0 V, from design/constants/tt.tcl at L = 0.18 um
-# (Cox 7.794 fF/um2, Vth 0.6209 V at zero source-bulk bias, Cov 0.2547 fF/um)
-# and Cs 999.94 fF:
-#   channel     10 * 0.18 * 7.794 fF * (1.8 - 0.6209 - 0) / (2 * 999.94 fF) = 8.271 mV
+# (Cox 7.794 fF/um2, model Vth 0.7041 V at zero source-bulk bias, Cov 0.2547
+# fF/um) and Cs 999.94 fF:
+#   channel     10 * 0.18 * 7.794 fF * (1.8 - 0.7041 - 0) / (2 * 999.94 fF) = 7.688 mV
 #   feedthrough 0.2547 fF * 10 * (1.8 - 0) / (999.94 fF + 2.547 fF)       = 4.574 mV
-#   total 12.845 mV, held level below the input
+#   total 12.262 mV, held level below the input
 test predict-4.2 {simulated pedestal against the hand calculation, sign included} -body {
     set shift [lindex [dict get $schematic shift] 0]
-    list [expr {$shift < 0}] [within_pct [expr {-$shift}] 12.845e-3 30] [format %.3f [expr {$shift * 1e3}]]
+    list [expr {$shift < 0}] [within_pct [expr {-$shift}] 12.262e-3 15] [format %.3f [expr {$shift * 1e3}]]
 } -match glob -result {1 1 *}
 
 # the whole bench

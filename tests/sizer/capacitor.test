@@ -66,4 +66,22 @@ test capacitor-3.4 {a corner with no mim density is an error} -body {
     ::borsamp::size_capacitor $spec {a 125} {a {ca 0 dw 0.1}}
 } -returnCodes error -result {capacitor: corner a has mim density 0}
 
+# with ca 2 fF/um2 and no edge term a unit of 2 um side is 8 fF, 32 fF for
+# the four units; the thermal share is scaled so that Cs needs 0.99 or 1.01
+# times that, so the side just under 2 um is raised and just over is kept
+test capacitor-4.1 {a unit under the kit's least mim side is raised to it, one just over is kept} -body {
+    lmap scale {0.99 1.01} {
+        set changed [dict replace $spec thermal_share [share_for $spec [expr {32e-15 * $scale}]]]
+        set cs [::borsamp::size_capacitor $changed {a 125} {a {ca 2e-15 dw 0.0}}]
+        list [format %.2f [dict get $cs side]] [dict get $cs at_least]
+    }
+} -result {{2.00 1} {2.01 0}}
+
+# resolution 15 needs 4 * 1.729 = 6.917 pF per side: at the low density of
+# 1.78 fF/um2 a unit of sqrt(6.917 pF / (4 * 1.78 fF)) - 0.055 = 31.11 um
+# side, past the 30 um that the kit's mim generator draws
+test capacitor-5.1 {a unit past the kit's largest mim side is refused, naming resolution} -body {
+    ::borsamp::size_capacitor [dict replace $spec resolution 15] {a 125} [dict create a $low]
+} -returnCodes error -match glob -result {capacitor: resolution 15 bit needs*}
+
 cleanupTests

@@ -69,4 +69,15 @@ test clock-3.3 {a tenth of the bootstrap capacitor leaves under half the drive} 
     format %.3f [expr {$cb / ($cb + $node)}]
 } -result 0.474
 
+# an input switch of 0.01 um on a corner with no junctions and a made-up
+# wiring of 1 fF: node 0.012 + 0.004 + 1 = 1.016 fF, Cb 9 * 1.016 = 9.144 fF,
+# side sqrt(9.144 / 2) - 0.15 = 1.988 um, raised to the least 2 um
+test clock-3.4 {a bootstrap capacitor under the kit's least mim side is raised to it} -body {
+    set saved $::borsamp::boot_wiring
+    set ::borsamp::boot_wiring 1e-15
+    set boot [::borsamp::bootstrap_capacitor [dict create c [made_up_corner c cj 0.0]] 0.01]
+    set ::borsamp::boot_wiring $saved
+    list [format %.2f [dict get $boot side]] [expr {[dict get $boot share] > 0.9}]
+} -result {2.00 1}
+
 cleanupTests

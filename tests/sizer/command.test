@@ -5,11 +5,6 @@ file delete -force $folder
 file mkdir $folder
 set borsamp [file join $root bin borsamp]
 
-proc run_borsamp {args} {
-    set status [catch {exec tclsh $::borsamp {*}$args 2>@1} output]
-    list $status [regsub {\nchild process exited abnormally$} $output ""]
-}
-
 test command-1.1 {size prints Cs, vcms and each switch with the corner that set it} -body {
     lassign [run_borsamp size design/spec.tcl [file join $folder sizes.tcl]] status output
     list $status [regexp -line {^Cs .* side set by \w+$} $output] [regexp -line {^vcms +0\.\d\d V} $output] \
@@ -72,7 +67,7 @@ test command-4.2 {predict at one corner and level prints the three figures} -bod
 
 test command-4.3 {predict outside the range is refused and prints no figure} -body {
     run_borsamp predict tt 1.3
-} -result {1 {predict: 1.3 V is outside the plain sampler's range, 0 to 0.699 V}}
+} -result {1 {predict: 1.3 V is outside the plain sampler's range, 0 to 0.699 V, which overdrive_floor 0.3 V sets at ss_cold}}
 
 test command-4.4 {predict with a garbled level or an unknown corner stops} -body {
     list [run_borsamp predict tt 0.3V] [run_borsamp predict nokit 0.3]

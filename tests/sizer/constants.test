@@ -144,6 +144,32 @@ test constants-5.2 {fitted on-resistance against ngspice DC at ss_cold, pfet at 
     within_pct $predicted $simulated 10
 } -result 1
 
+# the threshold that ngspice reports for one 10/0.18 um device with its source
+# 0.5 V over the bulk, between the table's points at 0.4 and 0.6 V
+proc vth_simulated {corner type vsb} {
+    set sign [expr {$type eq "n" ? 1 : -1}]
+    set base [expr {$type eq "n" ? 0.0 : 1.8}]
+    set source [expr {$base + $sign * $vsb}]
+    set deck [join [list "model threshold" [::borsamp::model_header $corner] \
+                        "vb b 0 $base" "vs s 0 $source" "vd d 0 [expr {$source + $sign * 0.01}]" \
+                        "vg g 0 [expr {$base + $sign * ($vsb + 1.8)}]" \
+                        "x1 d g s b [::borsamp::device_model $type] w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58" \
+                        .control op "let t = abs(@m.x1.m[::borsamp::device_model $type]\[vth\])" "print t" .endc .end] \n]
+    set output [::borsamp::run_ngspice [file join $::folder vth_$type] $deck]
+    ::borsamp::value_of [::borsamp::printed_values $output] t
+}
+
+test constants-5.3 {model threshold from the table against a second ngspice run at 0.5 V, tt and ff_hot} -body {
+    lmap name {tt ff_hot} {
+        set constants [::borsamp::read_constants [file join $root design constants $name.tcl]]
+        lmap type {n p} {
+            set table [::borsamp::model_threshold [::borsamp::device_constants $constants $type 0.18] 0.5]
+            set simulated [vth_simulated [corner_named $::limits $name] $type 0.5]
+            expr {abs($table - $simulated) < 2e-3}
+        }
+    }
+} -result {{1 1} {1 1}}
+
 test constants-6.1 {the committed tt constants equal a fresh fit} -body {
     set path [::borsamp::make_constants [corner_named $::limits tt] [file join $folder run_tt] [file join $folder out]]
     expr {[read_file $path] eq [read_file [file join $root design constants tt.tcl]]}

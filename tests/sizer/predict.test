@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] sizer_helpers.tcl]
 set corners [::borsamp::read_all_constants $root]
 set spec [default_spec]
 set sampler {switch_w 10 switch_l 0.18 cap_w 22.21 cap_l 22.21}
-set wide {low 0.0 high 1.0 corner c}
+set wide {low 0.0 high 1.0 corner c floor 0.3}
 
 proc device_of {corner} {
     ::borsamp::device_constants $corner n 0.18
@@ -26,7 +26,7 @@ test predict-1.2 {the channel term takes the threshold at the input's source-bul
 
 test predict-1.3 {a switch that is off has no pedestal figure} -body {
     ::borsamp::pedestal [device_of [made_up_corner c]] 10 0.18 1e-12 1.8 0.0 1.4
-} -returnCodes error -result {predict: the switch is off at 1.4 V}
+} -returnCodes error -result {predict: the switch is under the model's threshold at 1.4 V, inside the range that overdrive_floor allows}
 
 # 1.8 - v - vt0 >= 0.3: vt0 0.5 V allows 1.0 V and vt0 0.6 V allows 0.9 V
 test predict-2.1 {plain range by hand, the lower corner first} -body {
@@ -39,17 +39,17 @@ test predict-2.2 {plain range by hand, the lower corner last} -body {
     list [dict get $range high] [dict get $range corner]
 } -result {0.900 b}
 
-test predict-2.3 {the range's end passes and just past it is refused} -body {
-    set range {low 0.0 high 0.9 corner b}
-    list [catch {::borsamp::check_level $range 0.9}] [catch {::borsamp::check_level $range 0.9001}] \
-        [catch {::borsamp::check_level $range -0.001}]
-} -result {0 1 1}
+test predict-2.3 {the range's end passes and just past it is refused, naming the key} -body {
+    set range {low 0.0 high 0.9 corner b floor 0.3}
+    list [catch {::borsamp::check_level $range 0.9}] [catch {::borsamp::check_level $range 0.9001} message] \
+        $message [catch {::borsamp::check_level $range -0.001}]
+} -result {0 1 {predict: 0.9001 V is outside the plain sampler's range, 0 to 0.9 V, which overdrive_floor 0.3 V sets at b} 1}
 
 test predict-2.4 {prediction at 1.3 V is refused with a message} -body {
     set plain [::borsamp::plain_setup $root $spec $corners]
     dict with plain {}
     ::borsamp::predict_plain [dict get $corners ss_cold] $sampler $range $vh $vl 1.3
-} -returnCodes error -result {predict: 1.3 V is outside the plain sampler's range, 0 to 0.699 V}
+} -returnCodes error -result {predict: 1.3 V is outside the plain sampler's range, 0 to 0.699 V, which overdrive_floor 0.3 V sets at ss_cold}
 
 test predict-2.5 {the range of the committed constants is set at ss_cold} -body {
     set plain [::borsamp::plain_setup $root $spec $corners]
@@ -114,5 +114,67 @@ test predict-5.2 {alternatives: greatest pedestal at the lowest level, in both o
         list [dict get $table plain pedestal corner] [dict get $table plain pedestal vin]
     }
 } -result {{thin 0} {thin 0}}
+
+# the channel charge's threshold
+
+# table {0.0 0.5 0.2 0.56 0.4 0.6}: at 0.1 V halfway, 0.53 V; past the end the
+# last segment goes on, 0.6 + 0.2 * 0.5 = 0.70 V at 0.9 V; under 0 V as at 0 V
+test predict-6.1 {model threshold interpolated by hand} -body {
+    set device {vth {0.0 0.5 0.2 0.56 0.4 0.6}}
+    lmap vsb {0.0 0.1 0.2 0.3 0.9 -0.3} {format %.4f [::borsamp::model_threshold $device $vsb]}
+} -result {0.5000 0.5300 0.5600 0.5800 0.7000 0.5000}
+
+test predict-6.2 {constants without a model threshold are refused} -body {
+    set corner [made_up_corner c]
+    dict unset corner nfet 0.18 vth
+    ::borsamp::predict_plain $corner $sampler $wide 1.8 0.0 0.2
+} -returnCodes error -result {constants: no model threshold in the constants (run make constants)}
+
+test predict-6.3 {a garbled model threshold table is refused} -body {
+    lmap table {{0.0 0.5 0.2} {0.0 0.5 0.2 x} {0.2 0.5 0.0 0.6}} {
+        catch {::borsamp::model_threshold [dict create vth $table] 0.1} message
+        set message
+    }
+} -result {{constants: the model threshold table '0.0 0.5 0.2' is not pairs of numbers} {constants: the model threshold table '0.0 0.5 0.2 x' is not pairs of numbers} {constants: the model threshold table '0.2 0.5 0.0 0.6' does not rise in source-bulk voltage}}
+
+# a model threshold of 0.6 V against the fitted 0.5 V: at 0.2 V the channel
+# term is 10 * 0.18 * 8 fF * (1.8 - 0.2 - 0.6) / (2 * 0.99994 pF) = 7.2004 mV
+# in place of 7.9205 mV, and the on-resistance stays 0.18 / (2e-4 * 10 * 1.1)
+test predict-6.4 {the channel term takes the model threshold and the on-resistance the fitted one} -body {
+    set corner [made_up_corner c]
+    dict set corner nfet 0.18 vth {0.0 0.6 1.6 0.6}
+    set row [::borsamp::predict_plain $corner $sampler $wide 1.8 0.0 0.2]
+    list [format %.4f [expr {[dict get $row channel] * 1e3}]] [format %.3f [dict get $row ron]]
+} -result {7.2004 81.818}
+
+# hand calculation at tt and 0 V from design/constants/tt.tcl at L = 0.18 um:
+# Cox 7.79392 fF/um2, model vth 0.704093 V at zero source-bulk voltage;
+# Cs 2 fF * (22.21 + 0.15)^2 = 999.94 fF; 10 * 0.18 * 7.79392 fF * 1.095907 V
+# / 1999.88 fF = 7.6877 mV
+test predict-6.5 {channel term at tt and 0 V from the committed constants, by hand} -body {
+    set plain [::borsamp::plain_setup $root $spec $corners]
+    dict with plain {}
+    set row [::borsamp::predict_plain [dict get $corners tt] $sampler $range $vh $vl 0.0]
+    format %.4f [expr {[dict get $row channel] * 1e3}]
+} -result 7.6877
+
+# with a 1.4 V model threshold and a 0.5 V fitted one the switch conducts by
+# the fit at 0.2 V but holds no channel by the model
+test predict-6.6 {a level under the model's threshold is refused, naming overdrive_floor} -body {
+    set corner [made_up_corner c]
+    dict set corner nfet 0.18 vth {0.0 1.7 1.6 1.7}
+    ::borsamp::predict_plain $corner $sampler $wide 1.8 0.0 0.2
+} -returnCodes error -result {predict: the switch is under the model's threshold at 0.2 V, inside the range that overdrive_floor allows}
+
+# refusals
+
+test predict-7.1 {a plain switch under the floor at 0 V is refused, naming overdrive_floor} -body {
+    ::borsamp::plain_range [dict create c [made_up_corner c vt0 1.6]] 0.18 1.8 0.3
+} -returnCodes error -result {predict: the plain switch is under the 0.3 V overdrive_floor at 0 V at c}
+
+test predict-7.2 {a CMOS switch with both devices under the floor is refused, naming overdrive_floor} -body {
+    set corner [made_up_corner c vt0 1.2 pvt0 1.2]
+    ::borsamp::predict_cmos $corner $sampler $wide 1.8 0.0 0.9 4.0 0.3
+} -returnCodes error -result {predict: the CMOS switch is under the 0.3 V overdrive_floor at 0.9 V}
 
 cleanupTests

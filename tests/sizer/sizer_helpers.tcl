@@ -5,6 +5,14 @@ source [file join [file dirname [info script]] .. helpers.tcl]
 lappend auto_path [file join $root sizer]
 package require borsamp
 
+# the model threshold table that the constants deck would write for a device
+# that follows the fitted law exactly
+proc law_table {device} {
+    concat {*}[lmap vsb {0.0 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6} {
+        list $vsb [::borsamp::threshold $device $vsb]
+    }]
+}
+
 # one corner of made-up constants; a flat junction table and no body effect
 # unless asked
 proc made_up_corner {name args} {
@@ -15,6 +23,8 @@ proc made_up_corner {name args} {
                cj [list 0.0 $cj 1.6 $cj]]
     set p [dict create kp $pkp vt0 $pvt0 gamma $pgamma phi $phi cov 2e-16 fit_error_pct 0 \
                cj [list 0.0 $pcj 1.6 $pcj]]
+    dict set n vth [law_table $n]
+    dict set p vth [law_table $p]
     return [dict create corner $name process tt temp $temp vdd 1.8 res nom cap nom \
                 nfet [dict create cox $cox 0.15 $n 0.18 $n] \
                 pfet [dict create cox $cox 0.15 $p 0.18 $p] \
@@ -26,7 +36,11 @@ proc default_spec {} {
 }
 
 proc write_spec {path changes} {
-    set spec [default_spec]
+    write_spec_from [file join $::root design spec.tcl] $path $changes
+}
+
+proc write_spec_from {base path changes} {
+    set spec [::borsamp::read_spec $base]
     set channel [open $path w]
     dict for {key value} [dict merge $spec $changes] {
         if {$value ne "-"} {
@@ -35,4 +49,21 @@ proc write_spec {path changes} {
     }
     close $channel
     return $path
+}
+
+# bin/borsamp as a user runs it: exit status and what it printed
+proc run_borsamp {args} {
+    set status [catch {exec tclsh [file join $::root bin borsamp] {*}$args 2>@1} output]
+    list $status [regsub {\nchild process exited abnormally$} $output ""]
+}
+
+# a sizes file read back as the dict it sets
+proc read_sizes {path} {
+    set interp [interp create -safe]
+    set status [catch {$interp invokehidden source $path; $interp eval {set sizes}} sizes]
+    interp delete $interp
+    if {$status} {
+        error "sizes: $path cannot be read: $sizes"
+    }
+    return $sizes
 }

@@ -5,7 +5,7 @@ file mkdir $folder
 
 test spec-1.1 {the default spec is read in its order} -body {
     dict keys [default_spec]
-} -result {resolution osr fs swing vdd vcm vrefp vrefn thermal_share settling_margin overdrive_floor}
+} -result {resolution osr fs swing vdd vcm vrefp vrefn thermal_share settling_margin overdrive_floor input_min_width}
 
 test spec-1.2 {a missing entry stops with its name} -body {
     ::borsamp::read_spec [write_spec [file join $folder missing.tcl] {osr -}]
@@ -63,11 +63,11 @@ test spec-2.2 {swing: reaching the rails passes, just past stops} -body {
 
 test spec-2.3 {references off the common mode stop} -body {
     ::borsamp::check_spec [dict replace [default_spec] vrefp 1.4 vrefn 0.6]
-} -returnCodes error -result {spec: the reference common mode 1.0 V is not vcm 0.9 V}
+} -returnCodes error -result {spec: the reference common mode of vrefp and vrefn, 1.0 V, is not vcm 0.9 V}
 
 test spec-2.4 {a DAC step other than half the swing stops} -body {
     ::borsamp::check_spec [dict replace [default_spec] vrefp 1.2 vrefn 0.6]
-} -returnCodes error -result {spec: the DAC step 0.6 V is not half the swing 1.6 V}
+} -returnCodes error -result {spec: the DAC step vrefp - vrefn, 0.6 V, is not half the swing 1.6 V}
 
 test spec-2.5 {a fractional resolution stops} -body {
     ::borsamp::check_spec [dict replace [default_spec] resolution 13.5]
@@ -80,5 +80,30 @@ test spec-2.6 {an OSR of 1 stops} -body {
 test spec-2.7 {an overdrive floor at the supply stops} -body {
     ::borsamp::check_spec [dict replace [default_spec] overdrive_floor 1.8]
 } -returnCodes error -result {spec: overdrive_floor 1.8 is not under vdd 1.8}
+
+test spec-3.1 {a spec without input_min_width stops} -body {
+    ::borsamp::read_spec [write_spec [file join $folder nowidth.tcl] {input_min_width -}]
+} -returnCodes error -result {spec: no input_min_width}
+
+test spec-3.2 {a garbled input_min_width stops} -body {
+    ::borsamp::read_spec [write_spec [file join $folder garbledwidth.tcl] {input_min_width 4.2um}]
+} -returnCodes error -result {spec: input_min_width is '4.2um', not a number}
+
+test spec-3.3 {input_min_width: the kit's 0.42 um passes, just under stops} -body {
+    set spec [default_spec]
+    list [catch {::borsamp::check_spec [dict replace $spec input_min_width 0.42]}] \
+        [catch {::borsamp::check_spec [dict replace $spec input_min_width 0.419]} message] $message
+} -result {0 1 {spec: input_min_width 0.419 um is under the kit's least nfet_01v8 width, 0.42 um}}
+
+test spec-3.4 {a zero input_min_width stops} -body {
+    ::borsamp::check_spec [dict replace [default_spec] input_min_width 0]
+} -returnCodes error -result {spec: input_min_width is 0, not positive}
+
+test spec-3.5 {the input switch takes input_min_width from the spec} -body {
+    set one [dict create c [made_up_corner c]]
+    lmap least {0.42 4.2} {
+        dict get [::borsamp::size_switches [dict replace [default_spec] input_min_width $least] $one 0.7 4.0 1e9] input w
+    }
+} -result {0.42 4.20}
 
 cleanupTests

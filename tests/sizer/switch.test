@@ -55,7 +55,7 @@ test switch-3.1 {an overdrive just over the floor conducts} -body {
 test switch-3.2 {an overdrive just under the floor is refused, naming switch, corner and voltage} -body {
     set case [one_case bottom_plate {type n vgs 0.7999 vsb 0.0 share 1.0}]
     ::borsamp::case_conductance $case [made_up_corner c1] 0.3
-} -returnCodes error -result {switch: bottom_plate switch is under the 0.30 V overdrive floor at c1, here: nfet overdrive 0.2999 V}
+} -returnCodes error -result {switch: bottom_plate switch is under the 0.3 V overdrive_floor at c1, here: nfet overdrive 0.2999 V}
 
 test switch-3.3 {a reference gate with its nfet off conducts through its pfet alone} -body {
     set case [one_case reference {type n vgs 0.5 vsb 1.3 share 1.0} {type p vgs 1.3 vsb 0.5 share 4.0}]
@@ -65,11 +65,11 @@ test switch-3.3 {a reference gate with its nfet off conducts through its pfet al
 test switch-3.4 {a reference gate with both devices under the floor is refused} -body {
     set case [one_case reference {type n vgs 0.5 vsb 1.3 share 1.0} {type p vgs 0.8 vsb 0.5 share 4.0}]
     ::borsamp::case_conductance $case [made_up_corner c1] 0.3
-} -returnCodes error -result {switch: reference switch is under the 0.30 V overdrive floor at c1, here: pfet overdrive 0.2000 V}
+} -returnCodes error -result {switch: reference switch is under the 0.3 V overdrive_floor at c1, here: pfet overdrive 0.2000 V}
 
 test switch-4.1 {vcms at 0.9 V is refused at ss_cold} -body {
     ::borsamp::size_switches $spec [dict create ss_cold [dict get $corners ss_cold]] 0.9 4.0 1300.0
-} -returnCodes error -match glob -result {switch: bottom_plate switch is under the 0.30 V overdrive floor at ss_cold, island 0.900 V, vcms 0.900 V: nfet overdrive *}
+} -returnCodes error -match glob -result {switch: bottom_plate switch is under the 0.3 V overdrive_floor at ss_cold, island 0.900 V, vcms 0.900 V: nfet overdrive *}
 
 test switch-4.2 {vcms is the highest level over the floor: 0.70 V passes and 0.71 V is refused} -body {
     set vcms [::borsamp::choose_vcms $spec $corners]
@@ -85,7 +85,7 @@ test switch-4.3 {vcms by hand from made-up thresholds} -body {
 
 test switch-4.4 {a vcms that lets the island fall under -0.2 V is refused} -body {
     ::borsamp::choose_vcms $spec [dict create c [made_up_corner c vt0 1.0]]
-} -returnCodes error -result {switch: vcms 0.500 V lets the island fall to -0.300 V in the 0.80 V transfer step, under -0.2 V}
+} -returnCodes error -result {switch: vcms 0.500 V lets the island fall to -0.300 V in the 0.80 V transfer step that the swing sets, under -0.2 V}
 
 test switch-4.5 {the island bound: just at -0.2 V passes, just under fails} -body {
     list [catch {::borsamp::check_island 0.6 0.8}] [catch {::borsamp::check_island 0.599 0.8}]
@@ -121,7 +121,7 @@ test switch-6.1 {track window and series budget by hand} -body {
 # charge 10 * 0.15 * 8e-15 * 1.12 = 13.44 fC, half 6.72 fC; node 10 * 0.5 fF
 # (input) + 2 * 2 * 0.5 fF (reference nfets) + 2 * 8 * 0.5 fF (pfets)
 # + (4 + 4) * 0.5 fF (island) = 19 fF; step 6.72 / 19 = 0.3537 V
-set made_up_sizes {input {w 10} bottom_plate {w 4} summing {w 4} reference {w 2 wp 8}}
+set made_up_sizes {input {w 10 needed 3.0 least 10} bottom_plate {w 4} summing {w 4} reference {w 2 wp 8}}
 
 test switch-7.1 {floating-node step by hand} -body {
     set step [::borsamp::floating_step $spec [dict create c [made_up_corner c]] 0.7 $made_up_sizes]
@@ -137,10 +137,10 @@ test switch-7.2 {floating-node step, greatest over corners in both orders} -body
 } -result {thin thin}
 
 test switch-7.3 {floating-node bound: 0.2 V passes, just over is refused} -body {
-    set at {dv 0.2 charge 1e-14 node 2.5e-14 corner c where {input 0.5 V}}
-    set over {dv 0.2001 charge 1e-14 node 2.5e-14 corner c where {input 0.5 V}}
+    set at {dv 0.2 charge 1e-14 node 2.5e-14 corner c where {input 0.5 V} width 10 key input_min_width}
+    set over {dv 0.2001 charge 1e-14 node 2.5e-14 corner c where {input 0.5 V} width 10 key input_min_width}
     list [dict get [::borsamp::check_floating $at] dv] [catch {::borsamp::check_floating $over} message] $message
-} -result {0.2 1 {switch: half the input switch's channel charge, 5 fC, moves the floating plates by 0.200 V through 25 fF at c, input 0.5 V; the bound is 0.2 V}}
+} -result {0.2 1 {switch: half the channel charge of the 10 um input switch, whose width input_min_width sets, 5 fC, moves the floating plates by 0.200 V through 25 fF at c, input 0.5 V; the bound is 0.2 V}}
 
 test switch-7.4 {a 4.2 by 1.3 um input switch on 1 pF is refused by the floating-node bound} -body {
     set step [::borsamp::floating_step $spec [dict create c [made_up_corner c]] 0.7 $made_up_sizes]
@@ -150,6 +150,24 @@ test switch-7.4 {a 4.2 by 1.3 um input switch on 1 pF is refused by the floating
     dict set step dv [expr {$charge / 2.0 / [dict get $step node]}]
     catch {::borsamp::check_floating $step}
 } -result 1
+
+test switch-4.6 {no vcms over the floor is refused, naming vcm and overdrive_floor} -body {
+    ::borsamp::choose_vcms $spec [dict create c [made_up_corner c vt0 1.6]]
+} -returnCodes error -result {switch: no vcms from vcm 0.9 V down keeps the bottom-plate and summing switches over the 0.3 V overdrive_floor}
+
+test switch-6.2 {a clock with no track window is refused, naming fs} -body {
+    ::borsamp::track_window [dict replace $spec fs 5e7]
+} -returnCodes error -result {switch: fs 5e7 Hz leaves no track window}
+
+# the input switch at its least width is set by input_min_width; one that the
+# series resistance makes wider is set by the settling budget
+test switch-7.5 {the floating step names the key that sets the input width} -body {
+    set one [dict create c [made_up_corner c]]
+    lmap input {{w 10 needed 3.0 least 10} {w 10 needed 9.995 least 4.2}} {
+        set sizes [dict replace $made_up_sizes input $input]
+        dict get [::borsamp::floating_step $spec $one 0.7 $sizes] key
+    }
+} -result {input_min_width settling_margin}
 
 test switch-8.1 {a corner without constants at the switch length is an error} -body {
     set corner [made_up_corner c]
