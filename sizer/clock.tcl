@@ -71,11 +71,14 @@ proc ::borsamp::boot_node {constants w} {
 }
 
 # the least capacitor that keeps boot_share of vdd across gate and source at
-# every corner, drawn as one square mim no smaller than the kit allows
-proc ::borsamp::bootstrap_capacitor {corners w} {
+# every corner, drawn as one square mim within the kit's sides. input is the
+# input switch as sized, with w, needed and least.
+proc ::borsamp::bootstrap_capacitor {corners input} {
     variable boot_share
     variable cs_grid
     variable mim_min_side
+    variable mim_max_side
+    set w [dict get $input w]
     set needs {}
     dict for {name constants} $corners {
         set node [boot_node $constants $w]
@@ -85,6 +88,10 @@ proc ::borsamp::bootstrap_capacitor {corners w} {
     }
     set worst [greatest $needs side]
     set side [round_up [expr {max([dict get $worst side], $mim_min_side)}] $cs_grid]
+    if {$side > $mim_max_side + 1e-9} {
+        error [format "clock: the bootstrap capacitor of the %s um input switch, whose width %s sets, needs a %.2f um square mim at %s, past the kit's %g um side" \
+                   $w [input_width_key $input] $side [dict get $worst corner] $mim_max_side]
+    }
     set drives {}
     dict for {name constants} $corners {
         set cb [mim_value $constants $side $side]

@@ -46,10 +46,10 @@ proc ::borsamp::size {spec corners settling_error} {
         set delay [dict get $turn_off delay]
     }
     if {abs([dict get $turn_off delay] - $delay) >= 1e-12} {
-        error "clock: the bottom-plate delay did not settle in 10 rounds"
+        error "clock: the bottom-plate delay did not settle in 10 rounds at fs [dict get $spec fs] Hz"
     }
     set floating [check_floating [floating_step $spec $corners $vcms $switches]]
-    set bootstrap [bootstrap_capacitor $corners [dict get $switches input w]]
+    set bootstrap [bootstrap_capacitor $corners [dict get $switches input]]
     return [dict create spec $spec cs $cs vcms $vcms ratio $ratio budget $budget \
                 switches $switches floating $floating turn_off $turn_off \
                 clocks [clock_table $spec $delay] bootstrap $bootstrap]
@@ -103,7 +103,7 @@ proc ::borsamp::summary {sizes} {
     dict with sizes {}
     set lines {}
     set setter [expr {[dict get $cs at_least] ? "the kit's least mim side" : [dict get $cs corner]}]
-    lappend lines [format "Cs           %d x %.2f um square mim per side, %.3f pF at tt, %.3f pF at the low-capacitance corner (kT/C needs %.3f pF at %g C); side set by %s" \
+    lappend lines [format "Cs           %d x %.2f um square mim per side, %.3f pF at tt, %.3f pF at the low-capacitance corner (kT/C needs %.4g pF at %g C); side set by %s" \
                        [dict get $cs units] [dict get $cs side] [expr {[dict get $cs values tt] * 1e12}] \
                        [expr {[dict get $cs low] * 1e12}] [expr {[dict get $cs needed] * 1e12}] \
                        [dict get $cs temp] $setter]

@@ -133,24 +133,37 @@ proc ::borsamp::case_conductance {case constants floor} {
     }
     if {$total <= 0} {
         lassign $worst vov which
-        error [format "switch: %s switch is under the %g V overdrive_floor at %s, %s: %s overdrive %.4f V" \
-                   [dict get $case switch] $floor [dict get $constants corner] \
-                   [dict get $case where] $which $vov]
+        return -code error -errorcode [list BORSAMP FLOOR $vov] \
+            [format "switch: %s switch is under the %g V overdrive_floor at %s, %s: %s overdrive %.4f V" \
+                 [dict get $case switch] $floor [dict get $constants corner] \
+                 [dict get $case where] $which $vov]
     }
     return $total
 }
 
-# on-resistance times width of one switch, greatest over its cases and corners
+# on-resistance times width of one switch, greatest over its cases and
+# corners. a switch under the floor is refused where its overdrive is least.
 proc ::borsamp::switch_resistance {cases switch corners floor} {
     set rated {}
+    set refusals {}
     foreach case $cases {
         if {[dict get $case switch] ne $switch} {
             continue
         }
         dict for {name constants} $corners {
-            set g [case_conductance $case $constants $floor]
+            if {[catch {case_conductance $case $constants $floor} g options]} {
+                lassign [dict get $options -errorcode] owner kind vov
+                if {$owner ne "BORSAMP" || $kind ne "FLOOR"} {
+                    return -options $options $g
+                }
+                lappend refusals [dict create vov $vov message $g]
+                continue
+            }
             lappend rated [dict create corner $name where [dict get $case where] rw [expr {1.0 / $g}]]
         }
+    }
+    if {$refusals ne ""} {
+        error [dict get [least $refusals vov] message]
     }
     if {$rated eq ""} {
         error "switch: no cases for $switch"
@@ -271,8 +284,9 @@ proc ::borsamp::junction {device vsb} {
 }
 
 # the model's threshold from the operating points of the constants deck,
-# interpolated in source-bulk voltage; past the table's end its last segment
-# is extended, and a source below the bulk is taken at zero bias
+# interpolated in source-bulk voltage. past either end of the table its end
+# segment is extended by at most one segment's length, so a pfet at the rail
+# (1.8 V over the 0.0 to 1.6 V grid) is still answered.
 proc ::borsamp::model_threshold {device vsb} {
     if {![dict exists $device vth]} {
         error "constants: no model threshold in the constants (run make constants)"
@@ -283,31 +297,33 @@ proc ::borsamp::model_threshold {device vsb} {
     }
     set before ""
     foreach {v t} $table {
-        if {![string is double -strict $v] || ![string is double -strict $t]} {
-            error "constants: the model threshold table '$table' is not pairs of numbers"
+        foreach value [list $v $t] {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e3} {
+                error "constants: the model threshold table '$table' is not pairs of numbers"
+            }
         }
         if {$before ne "" && $v <= $before} {
             error "constants: the model threshold table '$table' does not rise in source-bulk voltage"
         }
         set before $v
     }
-    set vsb [expr {max($vsb, 0.0)}]
-    set previous ""
-    foreach {v t} $table {
-        if {$vsb <= $v} {
-            if {$previous eq ""} {
-                return $t
-            }
-            lassign $previous v0 t0
-            return [expr {$t0 + ($t - $t0) * ($vsb - $v0) / ($v - $v0)}]
-        }
-        set previous [list $v $t]
-    }
     if {[llength $table] == 2} {
         return [lindex $table 1]
     }
-    lassign [lrange $table end-3 end] v0 t0 v1 t1
-    return [expr {$t1 + ($t1 - $t0) * ($vsb - $v1) / ($v1 - $v0)}]
+
+    set pairs [lmap {v t} $table {list $v $t}]
+    set index 0
+    while {$index < [llength $pairs] - 2 && $vsb > [lindex $pairs $index+1 0]} {
+        incr index
+    }
+    lassign [lindex $pairs $index] v0 t0
+    lassign [lindex $pairs $index+1] v1 t1
+    set step [expr {$v1 - $v0}]
+    if {$vsb < $v0 - $step - 1e-9 || $vsb > $v1 + $step + 1e-9} {
+        error [format "constants: source-bulk voltage %g V is past the model threshold table, %g to %g V" \
+                   $vsb [lindex $table 0] [lindex $table end-1]]
+    }
+    return [expr {$t0 + ($t1 - $t0) * ($vsb - $v0) / $step}]
 }
 
 proc ::borsamp::channel_overdrive {device vgs vsb} {
@@ -344,9 +360,14 @@ proc ::borsamp::floating_step {spec corners vcms switches} {
     }
     set worst [greatest $steps dv]
     dict set worst width $wi
-    dict set worst key [expr {[dict get $switches input needed] < [dict get $switches input least] \
-                                  ? "input_min_width" : "settling_margin"}]
+    dict set worst key [input_width_key [dict get $switches input]]
     return $worst
+}
+
+# the spec key that sets the input switch's width: its least width, or the
+# settling budget when the on-resistance asks for more
+proc ::borsamp::input_width_key {input} {
+    expr {[dict get $input needed] < [dict get $input least] ? "input_min_width" : "settling_margin"}
 }
 
 proc ::borsamp::check_floating {step} {

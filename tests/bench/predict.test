@@ -125,10 +125,10 @@ test predict-4.1 {simulated tau matches simulated on-resistance times the netlis
 } -match glob -result {1 *}
 
 # hand calculation at tt, 0 V, from design/constants/tt.tcl at L = 0.18 um
-# (Cox 7.794 fF/um2, model Vth 0.7041 V at zero source-bulk bias, Cov 0.2547
-# fF/um) and Cs 999.94 fF:
-#   channel     10 * 0.18 * 7.794 fF * (1.8 - 0.7041 - 0) / (2 * 999.94 fF) = 7.688 mV
-#   feedthrough 0.2547 fF * 10 * (1.8 - 0) / (999.94 fF + 2.547 fF)       = 4.574 mV
+# (Cox 7.7939 fF/um2, model Vth 0.70409 V at zero source-bulk bias, Cov
+# 0.25473 fF/um) and Cs 999.94 fF:
+#   channel     10 * 0.18 * 7.7939 fF * (1.8 - 0.70409 - 0) / (2 * 999.94 fF) = 7.6877 mV
+#   feedthrough 0.25473 fF * 10 * (1.8 - 0) / (999.94 fF + 2.5473 fF)       = 4.5738 mV
 #   total 12.262 mV, held level below the input
 test predict-4.2 {simulated pedestal against the hand calculation, sign included} -body {
     set shift [lindex [dict get $schematic shift] 0]

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] sizer_helpers.tcl]
 
 set spec [default_spec]
+set input {w 4.2 needed 2.0 least 4.2}
 
 test clock-1.1 {least: the smallest value, found last} -body {
     dict get [::borsamp::least {{v 3} {v 2} {v 1}} v] v
@@ -47,7 +48,7 @@ test clock-2.5 {the clock table at 5 MHz with a 0.7 ns delay} -body {
 # = 162.18 fF; side sqrt(162.18 / 2) - 0.15 = 8.855, so 8.86 um, 162.36 fF;
 # the gate keeps 162.36 / 180.38 = 0.90010 of vdd
 test clock-3.1 {bootstrap capacitor by hand} -body {
-    set boot [::borsamp::bootstrap_capacitor [dict create c [made_up_corner c]] 4.2]
+    set boot [::borsamp::bootstrap_capacitor [dict create c [made_up_corner c]] $input]
     list [format %.2f [expr {[dict get $boot needed] * 1e15}]] [format %.2f [dict get $boot side]] \
         [format %.2f [expr {[dict get $boot cb] * 1e15}]] [format %.5f [dict get $boot share]]
 } -result {162.18 8.86 162.36 0.90010}
@@ -56,28 +57,42 @@ test clock-3.2 {the bootstrap keeps 90 % at every corner, in both orders of dens
     set sparse [made_up_corner sparse ca 1.78e-15]
     set dense [made_up_corner dense ca 2.23e-15]
     lmap pair [list [dict create sparse $sparse dense $dense] [dict create dense $dense sparse $sparse]] {
-        set boot [::borsamp::bootstrap_capacitor $pair 4.2]
+        set boot [::borsamp::bootstrap_capacitor $pair $input]
         list [dict get $boot drive_corner] [expr {[dict get $boot share] >= 0.9}] [format %.3f [dict get $boot share]]
     }
 } -result {{sparse 1 0.900} {sparse 1 0.900}}
 
 test clock-3.3 {a tenth of the bootstrap capacitor leaves under half the drive} -body {
     set corner [made_up_corner c]
-    set boot [::borsamp::bootstrap_capacitor [dict create c $corner] 4.2]
+    set boot [::borsamp::bootstrap_capacitor [dict create c $corner] $input]
     set cb [expr {[dict get $boot cb] / 10.0}]
     set node [::borsamp::boot_node $corner 4.2]
     format %.3f [expr {$cb / ($cb + $node)}]
 } -result 0.474
 
-# an input switch of 0.01 um on a corner with no junctions and a made-up
-# wiring of 1 fF: node 0.012 + 0.004 + 1 = 1.016 fF, Cb 9 * 1.016 = 9.144 fF,
-# side sqrt(9.144 / 2) - 0.15 = 1.988 um, raised to the least 2 um
-test clock-3.4 {a bootstrap capacitor under the kit's least mim side is raised to it} -body {
+# input switches of 0.01 and 0.02 um on a corner with no junctions and a
+# made-up wiring of 1 fF: node 1.6 fF/um * w + 1 fF, Cb 9 times the node.
+# 0.01 um: Cb 9.144 fF, side sqrt(9.144 / 2) - 0.15 = 1.988 um, raised to 2 um;
+# 0.02 um: Cb 9.288 fF, side 2.005 um, kept and rounded up to 2.01 um
+test clock-3.4 {a bootstrap capacitor under the kit's least mim side is raised to it, one over is kept} -setup {
     set saved $::borsamp::boot_wiring
     set ::borsamp::boot_wiring 1e-15
-    set boot [::borsamp::bootstrap_capacitor [dict create c [made_up_corner c cj 0.0]] 0.01]
+} -body {
+    lmap w {0.01 0.02} {
+        set boot [::borsamp::bootstrap_capacitor [dict create c [made_up_corner c cj 0.0]] [list w $w needed $w least 0.01]]
+        list [format %.2f [dict get $boot side]] [expr {[dict get $boot share] > 0.9}]
+    }
+} -cleanup {
     set ::borsamp::boot_wiring $saved
-    list [format %.2f [dict get $boot side]] [expr {[dict get $boot share] > 0.9}]
-} -result {2.00 1}
+} -result {{2.00 1} {2.01 1}}
+
+# node 3.1 fF/um * w + 5 fF: 63.5 um gives Cb 1816.65 fF and a side of
+# sqrt(908.33) - 0.15 = 29.988 um; 63.6 um gives 1819.44 fF and 30.012 um,
+# past the 30 um that the kit's generator draws
+test clock-3.5 {a bootstrap capacitor just inside the kit's largest mim side passes, just past is refused} -body {
+    set one [dict create c [made_up_corner c]]
+    list [format %.2f [dict get [::borsamp::bootstrap_capacitor $one {w 63.5 needed 63.5 least 4.2}] side]] \
+        [catch {::borsamp::bootstrap_capacitor $one {w 63.6 needed 63.6 least 4.2}} message] $message
+} -result {29.99 1 {clock: the bootstrap capacitor of the 63.6 um input switch, whose width settling_margin sets, needs a 30.02 um square mim at c, past the kit's 30 um side}}
 
 cleanupTests

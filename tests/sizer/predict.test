@@ -117,12 +117,20 @@ test predict-5.2 {alternatives: greatest pedestal at the lowest level, in both o
 
 # the channel charge's threshold
 
-# table {0.0 0.5 0.2 0.56 0.4 0.6}: at 0.1 V halfway, 0.53 V; past the end the
-# last segment goes on, 0.6 + 0.2 * 0.5 = 0.70 V at 0.9 V; under 0 V as at 0 V
+# table {0.0 0.5 0.2 0.56 0.4 0.6}: at 0.1 V halfway, 0.53 V; past the top
+# the last segment goes on, 0.6 + 0.2 * 0.1 = 0.62 V at 0.5 V; under the
+# bottom the first, 0.5 - 0.3 * 0.1 = 0.47 V at -0.1 V
 test predict-6.1 {model threshold interpolated by hand} -body {
     set device {vth {0.0 0.5 0.2 0.56 0.4 0.6}}
-    lmap vsb {0.0 0.1 0.2 0.3 0.9 -0.3} {format %.4f [::borsamp::model_threshold $device $vsb]}
-} -result {0.5000 0.5300 0.5600 0.5800 0.7000 0.5000}
+    lmap vsb {0.0 0.1 0.2 0.3 0.5 -0.1} {format %.4f [::borsamp::model_threshold $device $vsb]}
+} -result {0.5000 0.5300 0.5600 0.5800 0.6200 0.4700}
+
+test predict-6.7 {model threshold one segment past either end passes, further is refused} -body {
+    set device {vth {0.0 0.5 0.2 0.56 0.4 0.6}}
+    list [format %.4f [::borsamp::model_threshold $device 0.6]] [format %.4f [::borsamp::model_threshold $device -0.2]] \
+        [catch {::borsamp::model_threshold $device 0.601} message] $message \
+        [catch {::borsamp::model_threshold $device -0.201}]
+} -result {0.6400 0.4400 1 {constants: source-bulk voltage 0.601 V is past the model threshold table, 0 to 0.4 V} 1}
 
 test predict-6.2 {constants without a model threshold are refused} -body {
     set corner [made_up_corner c]
@@ -131,11 +139,11 @@ test predict-6.2 {constants without a model threshold are refused} -body {
 } -returnCodes error -result {constants: no model threshold in the constants (run make constants)}
 
 test predict-6.3 {a garbled model threshold table is refused} -body {
-    lmap table {{0.0 0.5 0.2} {0.0 0.5 0.2 x} {0.2 0.5 0.0 0.6}} {
+    lmap table {{0.0 0.5 0.2} {0.0 0.5 0.2 x} {0.2 0.5 0.0 0.6} {0.0 0.5 0.2 NaN} {0.0 Inf 0.2 0.6}} {
         catch {::borsamp::model_threshold [dict create vth $table] 0.1} message
         set message
     }
-} -result {{constants: the model threshold table '0.0 0.5 0.2' is not pairs of numbers} {constants: the model threshold table '0.0 0.5 0.2 x' is not pairs of numbers} {constants: the model threshold table '0.2 0.5 0.0 0.6' does not rise in source-bulk voltage}}
+} -result {{constants: the model threshold table '0.0 0.5 0.2' is not pairs of numbers} {constants: the model threshold table '0.0 0.5 0.2 x' is not pairs of numbers} {constants: the model threshold table '0.2 0.5 0.0 0.6' does not rise in source-bulk voltage} {constants: the model threshold table '0.0 0.5 0.2 NaN' is not pairs of numbers} {constants: the model threshold table '0.0 Inf 0.2 0.6' is not pairs of numbers}}
 
 # a model threshold of 0.6 V against the fitted 0.5 V: at 0.2 V the channel
 # term is 10 * 0.18 * 8 fF * (1.8 - 0.2 - 0.6) / (2 * 0.99994 pF) = 7.2004 mV
@@ -158,7 +166,7 @@ test predict-6.5 {channel term at tt and 0 V from the committed constants, by ha
     format %.4f [expr {[dict get $row channel] * 1e3}]
 } -result 7.6877
 
-# with a 1.4 V model threshold and a 0.5 V fitted one the switch conducts by
+# with a 1.7 V model threshold and a 0.5 V fitted one the switch conducts by
 # the fit at 0.2 V but holds no channel by the model
 test predict-6.6 {a level under the model's threshold is refused, naming overdrive_floor} -body {
     set corner [made_up_corner c]

@@ -70,12 +70,12 @@ test small-2.3 {the 4.2 um least width of the default spec is refused on the sec
         [file exists [file join $folder wide-sizes.tcl]]
 } -result {1 1 0}
 
-# the reference pfet at vrefp 1.2 V: 0.2471 V over its fitted threshold at
-# tt_cold and 0.1976 V at ss_cold
+# the reference pfet at vrefp 1.2 V: 0.1976 V over its fitted threshold at
+# ss_cold, the least of the corners (0.2471 V at tt_cold)
 
 test small-3.1 {the floor of the default spec is refused on the second spec, naming overdrive_floor} -body {
     ::borsamp::size [small_with {overdrive_floor 0.3}] $corners 50e-6
-} -returnCodes error -result {switch: reference switch is under the 0.3 V overdrive_floor at tt_cold, reference 1.2 V, plate 1.2 V: pfet overdrive 0.2471 V}
+} -returnCodes error -result {switch: reference switch is under the 0.3 V overdrive_floor at ss_cold, reference 1.2 V, plate 1.2 V: pfet overdrive 0.1976 V}
 
 test small-3.2 {overdrive floor just under and just over the reference pfet at ss_cold} -body {
     set inside [catch {::borsamp::size [small_with {overdrive_floor 0.197}] $corners 50e-6}]

@@ -106,4 +106,15 @@ test spec-3.5 {the input switch takes input_min_width from the spec} -body {
     }
 } -result {0.42 4.20}
 
+# a series budget that asks for 5 um is wider than either least width
+test spec-3.6 {an input switch that the on-resistance sets is wider than input_min_width} -body {
+    set one [dict create c [made_up_corner c]]
+    set rw [dict get [::borsamp::switch_resistance [::borsamp::switch_cases [default_spec] 0.7 4.0] input $one 0.3] rw]
+    lmap least {0.42 4.2} {
+        set input [dict get [::borsamp::size_switches [dict replace [default_spec] input_min_width $least] \
+                                 $one 0.7 4.0 [expr {2.0 * $rw / 5.0}]] input]
+        list [dict get $input w] [::borsamp::input_width_key $input]
+    }
+} -result {{5.00 settling_margin} {5.00 settling_margin}}
+
 cleanupTests

@@ -67,6 +67,17 @@ test switch-3.4 {a reference gate with both devices under the floor is refused} 
     ::borsamp::case_conductance $case [made_up_corner c1] 0.3
 } -returnCodes error -result {switch: reference switch is under the 0.3 V overdrive_floor at c1, here: pfet overdrive 0.2000 V}
 
+# bottom-plate switch at vcms 0.7 V with its gate at 1.8 V: vt0 0.9 V leaves
+# 0.2 V and vt0 0.95 V leaves 0.15 V of overdrive, so the second decides
+test switch-3.5 {a switch under the floor is refused where its overdrive is least, in both orders} -body {
+    set low [made_up_corner low vt0 0.9]
+    set lower [made_up_corner lower vt0 0.95]
+    lmap pair [list [dict create low $low lower $lower] [dict create lower $lower low $low]] {
+        catch {::borsamp::switch_resistance [::borsamp::switch_cases $spec 0.7 4.0] bottom_plate $pair 0.3} message
+        regexp -inline {at \w+, island [0-9.]+ V.*$} $message
+    }
+} -result {{{at lower, island 0.700 V, vcms 0.700 V: nfet overdrive 0.1500 V}} {{at lower, island 0.700 V, vcms 0.700 V: nfet overdrive 0.1500 V}}}
+
 test switch-4.1 {vcms at 0.9 V is refused at ss_cold} -body {
     ::borsamp::size_switches $spec [dict create ss_cold [dict get $corners ss_cold]] 0.9 4.0 1300.0
 } -returnCodes error -match glob -result {switch: bottom_plate switch is under the 0.3 V overdrive_floor at ss_cold, island 0.900 V, vcms 0.900 V: nfet overdrive *}
