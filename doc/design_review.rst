@@ -49,7 +49,7 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - `bin/borsamp predict` prints the range, 0 to 0.699 V (set at
        ss_cold). Sizer tests predict-2.4 and command-4.3 refuse 1.3 V. The
        predict bench holds the three rows at all seven corners inside the
-       range (worst 8.6, 13.6 and 17.7 %; Sizer, Proof on the plain sampler).
+       range (worst 8.6, 13.6 and 13.5 %; Sizer, Proof on the plain sampler).
    * - DR4
      - Each integrator output carries the DAC term of 0.8 V, which swamps a
        straight-line pedestal fit and puts twice the fundamental into bin 0

@@ -4,14 +4,14 @@ CI must finish within 60 minutes and is held under 100 CPU minutes, so that it a
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
-| `make check` (nsampler layout, nsampler sign-off with the predict bench and the least_ron fault, unit tests) | 8 | none | 15.8 s | 21.8 s |
+| `.ci/run` on commit d1ee5d5 (`make check`: nsampler layout, nsampler sign-off with the predict bench and the least_ron fault, unit tests) | 8 | none | 42.1 s | 52.5 s |
 | `signoff run signoff/nsampler.toml -j 4` (lock, DRC, LVS, extraction, least_ron fault) | 8 | layout built | 10.3 s | 12.0 s |
 | `signoff run signoff/nsampler.toml -j 2` (as above, with the predict bench at seven corners; SIGNOFF PASS) | 8 | layout built | 13.2 s | 18.8 s |
 | `tclsh benches/predict/predict.tcl` at one corner, by hand with signoff's environment (three ngspice runs) | 8 | nsampler sign-off run | 0.68 to 0.88 s | 0.68 to 0.82 s |
 | `tclsh tests/bench/predict.test` (20 cases, seven ngspice runs) | 8 | any | 1.7 s | 1.7 s |
-| `make test` (150 cases) | 8 | any | 7.6 s | 7.6 s |
+| `make test` on commit d1ee5d5 (182 cases and one listed miss) | 8 | any | 18.7 s | 18.6 s |
 | `make constants -j2` (seven corner decks, one ngspice thread each) | 8 | any | 8.9 s | 15.2 s |
 
-Figures of the first rows of this table, before the sizer was added: `make check` 7.7 s wall and 9.5 s CPU, the nsampler sign-off 3.3 s and 5.2 s, `make test` (16 cases) 3.0 s and 3.0 s. CI does not run `make constants`, because the constants are committed and test constants-6.1 refits tt alone and compares it with the committed file.
+On the same day and machine, `make test` on commit a876c8e (150 cases) took 17.2 s wall, against the 7.6 s measured when this table was first written. The sizer tests of the second specification and the threshold table add about 1.5 s. Figures of the first rows of this table, before the sizer was added: `make check` 7.7 s wall and 9.5 s CPU, the nsampler sign-off 3.3 s and 5.2 s, `make test` (16 cases) 3.0 s and 3.0 s. CI does not run `make constants`, because the constants are committed and test constants-6.1 refits tt alone and compares it with the committed file.
 
 The predict bench costs 5.3 s of CPU over the seven corners, run one after another, and its spec check took 4 s of the nsampler sign-off run at -j 2. Each corner's three ngspice runs load the models in about 0.1 s, far under the 4 s of the planning figure, so the bench's cost is its Tcl start-up, the sizer and three short transients.
