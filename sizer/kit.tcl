@@ -1,6 +1,6 @@
 # corners from the locked limits and model headers from the kit
 
-# least drawn sizes of the kit's device generators, in um
+# least and largest drawn sizes of the kit's device generators, in um
 namespace eval ::borsamp {
     variable kit_min_width 0.42
     variable mim_min_side 2.0
