@@ -393,17 +393,26 @@ proc ::borsamp::make_constants {corner run_folder out_folder} {
     return $path
 }
 
+# the value that a generated Tcl file sets under name, sourced in a safe
+# interpreter
+proc ::borsamp::read_variable {path name} {
+    set interp [interp create -safe]
+    set status [catch {$interp invokehidden source $path} message]
+    if {!$status} {
+        set status [catch {$interp eval [list set $name]} message]
+    }
+    interp delete $interp
+    if {$status} {
+        error $message
+    }
+    return $message
+}
+
 proc ::borsamp::read_constants {path} {
     if {![file readable $path]} {
         error "constants: cannot read $path (run make constants)"
     }
-    set interp [interp create -safe]
-    set status [catch {$interp invokehidden source $path} message]
-    if {!$status} {
-        set status [catch {$interp eval {set constants}} constants]
-    }
-    interp delete $interp
-    if {$status} {
+    if {[catch {read_variable $path constants} constants]} {
         error "constants: $path cannot be read"
     }
     return $constants

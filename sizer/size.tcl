@@ -138,6 +138,16 @@ proc ::borsamp::summary {sizes} {
     return [join $lines \n]
 }
 
+proc ::borsamp::read_sizes {path} {
+    if {![file readable $path]} {
+        error "sizes: cannot read $path (run make size)"
+    }
+    if {[catch {read_variable $path sizes} sizes]} {
+        error "sizes: $path cannot be read"
+    }
+    return $sizes
+}
+
 # writes the sizes file only after every step has passed
 proc ::borsamp::size_command {root spec_path out_path} {
     set spec [read_spec $spec_path]

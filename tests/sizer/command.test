@@ -19,6 +19,16 @@ test command-1.2 {the same spec gives the same sizes file, equal to the committe
         [expr {[read_file [file join $folder sizes.tcl]] eq [read_file [file join $root design sizes.tcl]]}]
 } -result {1 1}
 
+test command-1.3 {the committed sizes file reads back with the input switch as sized} -body {
+    dict get [::borsamp::read_sizes [file join $root design sizes.tcl]] switches input w
+} -result 4.20
+
+test command-1.4 {a missing or garbled sizes file is an error} -body {
+    set garbled [write_text [file join $folder garbled-sizes.tcl] "set sizes \{cs \{units 4\n"]
+    list [catch {::borsamp::read_sizes [file join $folder nosuch.tcl]} message] $message \
+        [catch {::borsamp::read_sizes $garbled} message] $message
+} -match glob -result {1 {sizes: cannot read *nosuch.tcl (run make size)} 1 {sizes: *garbled-sizes.tcl cannot be read}}
+
 test command-2.1 {a garbled spec stops with a message and writes nothing} -body {
     set spec [write_spec [file join $folder word.tcl] {osr many}]
     set out [file join $folder word-sizes.tcl]

@@ -56,14 +56,3 @@ proc run_borsamp {args} {
     set status [catch {exec tclsh [file join $::root bin borsamp] {*}$args 2>@1} output]
     list $status [regsub {\nchild process exited abnormally$} $output ""]
 }
-
-# a sizes file read back as the dict it sets
-proc read_sizes {path} {
-    set interp [interp create -safe]
-    set status [catch {$interp invokehidden source $path; $interp eval {set sizes}} sizes]
-    interp delete $interp
-    if {$status} {
-        error "sizes: $path cannot be read: $sizes"
-    }
-    return $sizes
-}

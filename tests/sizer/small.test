@@ -25,14 +25,14 @@ test small-1.1 {the second spec sizes and differs from the default in every rate
 # 7.1526e-9 V2, a quarter of it 1.7881e-9 V2; 4kT = 4 * 1.380649e-23 * 398.15
 # = 2.19882e-20 J; Cs = 2.19882e-20 / (128 * 1.7881e-9) = 0.09607 pF
 test small-1.2 {Cs of the second spec within 1 % of the hand value, and under 0.2 pF} -body {
-    set cs [dict get [read_sizes [file join $folder sizes.tcl]] cs]
+    set cs [dict get [::borsamp::read_sizes [file join $folder sizes.tcl]] cs]
     set hand 0.09607e-12
     list [within_pct [dict get $cs needed] $hand 1] [within_pct [dict get $cs low] $hand 1] \
         [expr {[dict get $cs low] >= [dict get $cs needed]}] [expr {[dict get $cs high] < 0.2e-12}]
 } -result {1 1 1 1}
 
 test small-1.3 {every drawn size of the second spec is at least the kit's least} -body {
-    set sizes [read_sizes [file join $folder sizes.tcl]]
+    set sizes [::borsamp::read_sizes [file join $folder sizes.tcl]]
     set nfet [kit_generator_default sky130_fd_pr__nfet_01v8 wmin]
     set pfet [kit_generator_default sky130_fd_pr__pfet_01v8 wmin]
     set mim [kit_generator_default sky130_fd_pr__cap_mim_m3_1 wmin]
