@@ -4,16 +4,21 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CORNERS = tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 CELLS = nsampler
-CONFIGS = nsampler
+CONFIGS = nsampler sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit layout signoff constants size example test test-sizer check clean
+.PHONY: all kit cells layout signoff constants size example fft-long test test-sizer check clean
 
 all: signoff
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "kit: PDK_ROOT is not set; point it at the folder that holds $(PDK)" >&2; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "kit: no $(PDK) under PDK_ROOT=$(PDK_ROOT) ($(MAGICRC) is missing)" >&2; exit 1; }
+
+# the sampler's netlist and the benches' parameters, typed out from the sizes
+cells:
+	tclsh cells/netlist.tcl
+	tclsh benches/lib/parameters.tcl
 
 layout: $(GDS)
 
@@ -23,7 +28,7 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl | kit
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	@test -s $@ || { echo "layout: magic wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
 
-signoff: layout
+signoff: layout cells
 	@for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml -j $(JOBS) | tee build/signoff-$$config.txt; \
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
@@ -40,6 +45,11 @@ size:
 
 example:
 	bin/borsamp example
+
+# the fft bench at 4096 points on the schematic, every corner; about 25 minutes
+# a corner on one core
+fft-long:
+	signoff sim signoff/sampler.toml fft --schematic --at points=4096 --at bin=821 -j $(JOBS)
 
 test:
 	tclsh tests/all.tcl

@@ -58,8 +58,11 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - The fft bench holds the DAC code fixed and leaves bin 0 out. The
        pedestal fit includes the DAC decision as a regressor, with an even
        number of cycles per level.
-     - Not built yet. Part 5 builds the post-script tests with synthetic
-       records carrying the DAC term, a DC term and a term at N/2.
+     - Tests fft-1.1 to fft-1.3 of the fft post script, on synthetic
+       records that carry a DC term of twice the fundamental, a term at N/2
+       and harmonics of known size. The fft bench holds the DAC code fixed
+       and leaves bin 0 out (schematic at all seven corners). The pedestal
+       fit is not built yet; part 6 builds it.
    * - DR5
      - Reference switches drawn on the summing-side plate drive the virtual
        ground and leave the input-side plate floating in transfer, yet
@@ -68,8 +71,11 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - The connections are given by node. The met3 plate carries the input
        switch and both reference gates, the capm plate the vcms and summing
        switches.
-     - Not built yet. Part 5 builds the connectivity test on the generated
-       netlist and the settle run at tt on the schematic.
+     - Tests connections-1.1 and 1.2 hold the generated netlist to the
+       rule, and connections-2.1 to 2.10 fail netlists with the plates
+       swapped, the reference switches on the islands and other breaks
+       (cells/connections.tcl, cases in tests/cases/sampler/). The settle
+       run is not built yet; part 6 builds it.
    * - DR6
      - The CI budget counted 91 CPU minutes, but model loading in 280 offset
        runs, fault runs at every corner and a two-sampler modulator make 117

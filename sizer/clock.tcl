@@ -6,8 +6,26 @@ namespace eval ::borsamp {
     variable clock_wiring 10e-15
     variable delay_grid 0.1e-9
     variable skew_margin 0.5e-9
-    variable boot_devices 3
     variable boot_wiring 5e-15
+    variable buffer_first 0.5
+    variable buffer_ratio 2.5
+
+    # the bootstrap cell's devices besides the input switch. width is a share
+    # of the input switch's width, and 0 is the kit's least width. boot lists
+    # what a device puts on the boot node, the upper plate joined to the gate
+    # while on: a gate over a channel, or a junction from another node into
+    # the upper plate's well or the substrate.
+    variable boot_cell {
+        bottom    {type n width 0.5  boot gate}
+        precharge {type p width 0.25 boot {gate junction}}
+        pass      {type p width 0.25 boot gate}
+        tie       {type p width 0    boot {gate junction}}
+        guard     {type n width 0.25 boot junction}
+        discharge {type n width 0.25 boot {}}
+        ground    {type n width 0.25 boot {}}
+        follow    {type n width 0.25 boot {}}
+        lift      {type p width 0    boot {}}
+    }
 }
 
 # gate capacitance of one switch when on: channel and both overlaps
@@ -58,16 +76,51 @@ proc ::borsamp::clock_table {spec delay} {
                 p2e [list [apply $ns $half] [apply $ns [expr {$half + $fall - $delay}]]]]
 }
 
-# the node that the bootstrap capacitor shares its charge with: the input
-# switch's gate and, until the bootstrap cell is drawn, the junctions of
-# boot_devices devices of the input switch's width and a wiring allowance
+proc ::borsamp::boot_widths {w} {
+    variable boot_cell
+    variable kit_min_width
+    variable width_grid
+    set widths {}
+    dict for {name device} $boot_cell {
+        set width [expr {max([dict get $device width] * $w, $kit_min_width)}]
+        dict set widths $name [format %.2f [round_up $width $width_grid]]
+    }
+    return $widths
+}
+
+# the node that the bootstrap capacitor shares its charge with: the gates and
+# junctions that the drawn cell puts on it, every junction at zero bias, and
+# a wiring allowance until the layout is extracted
 proc ::borsamp::boot_node {constants w} {
     variable switch_length
-    variable boot_devices
+    variable boot_cell
     variable boot_wiring
-    set device [device_constants $constants n $switch_length]
-    return [expr {[gate_load $device $w $switch_length] \
-                      + $boot_devices * $w * [junction $device 0.0] + $boot_wiring}]
+    set node [expr {[gate_load [device_constants $constants n $switch_length] $w $switch_length] + $boot_wiring}]
+    dict for {name width} [boot_widths $w] {
+        set type [dict get $boot_cell $name type]
+        set device [device_constants $constants $type $switch_length]
+        foreach part [dict get $boot_cell $name boot] {
+            switch -- $part {
+                gate {set node [expr {$node + [gate_load $device $width $switch_length]}]}
+                junction {set node [expr {$node + $width * [junction $device 0.0]}]}
+            }
+        }
+    }
+    return $node
+}
+
+# two inverters: the first makes the complement, and the last stage's nfet is
+# the driver that turn_off_time assumes
+proc ::borsamp::clock_buffer {} {
+    variable driver_width
+    variable buffer_first
+    variable buffer_ratio
+    set first [expr {$driver_width * $buffer_first}]
+    set widths {}
+    foreach {stage n} [list first $first last $driver_width] {
+        dict set widths $stage [list n [format %.2f $n] p [format %.2f [expr {$n * $buffer_ratio}]]]
+    }
+    return $widths
 }
 
 # the least capacitor that keeps boot_share of vdd across gate and source at
@@ -101,5 +154,5 @@ proc ::borsamp::bootstrap_capacitor {corners input} {
     set weakest [least $drives share]
     return [dict create side $side needed [dict get $worst cb] corner [dict get $worst corner] \
                 cb [dict get $weakest cb] share [dict get $weakest share] \
-                drive_corner [dict get $weakest corner]]
+                drive_corner [dict get $weakest corner] devices [boot_widths $w]]
 }

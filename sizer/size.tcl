@@ -52,7 +52,7 @@ proc ::borsamp::size {spec corners settling_error} {
     set bootstrap [bootstrap_capacitor $corners [dict get $switches input]]
     return [dict create spec $spec cs $cs vcms $vcms ratio $ratio budget $budget \
                 switches $switches floating $floating turn_off $turn_off \
-                clocks [clock_table $spec $delay] bootstrap $bootstrap]
+                clocks [clock_table $spec $delay] bootstrap $bootstrap buffer [clock_buffer]]
 }
 
 proc ::borsamp::format_sizes {sizes spec_name} {
@@ -85,9 +85,11 @@ proc ::borsamp::format_sizes {sizes spec_name} {
     lappend lines [format "    floating \{dv %.4f charge %.4g node %.4g corner %s where {%s}\}" \
                        [dict get $floating dv] [dict get $floating charge] [dict get $floating node] \
                        [dict get $floating corner] [dict get $floating where]]
-    lappend lines [format "    bootstrap \{side %.2f cb %.4g needed %.4g corner %s share %.4f drive_corner %s\}" \
+    lappend lines [format "    bootstrap \{side %.2f cb %.4g needed %.4g corner %s share %.4f drive_corner %s devices {%s}\}" \
                        [dict get $bootstrap side] [dict get $bootstrap cb] [dict get $bootstrap needed] \
-                       [dict get $bootstrap corner] [dict get $bootstrap share] [dict get $bootstrap drive_corner]]
+                       [dict get $bootstrap corner] [dict get $bootstrap share] [dict get $bootstrap drive_corner] \
+                       [dict get $bootstrap devices]]
+    lappend lines "    buffer \{$buffer\}"
     lappend lines [format "    turn_off \{time %.4g delay %.4g corner %s\}" [dict get $turn_off time] \
                        [dict get $turn_off delay] [dict get $turn_off corner]]
     lappend lines "    clocks \{"

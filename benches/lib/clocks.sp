@@ -1,0 +1,38 @@
+* non-overlapping clocks of the sampler, from one root clock of the sample rate
+* code is the DAC decision at the bench's level (above vdd/2 for d = +1),
+* latched as p1 rises and applied in the transfer phase that follows
+
+.subckt clocks p1 p1e p2e p2dp p2dn code vdd vss
+vrate rate vss 0
+aroot rate root oscillator
+.model oscillator d_osc(cntl_array=[0 1] freq_array=[{1/period} {1/period}]
++ duty_cycle=0.5 init_phase=180 rise_delay=1p fall_delay=1p)
+
+* every edge comes from one of three copies of the root clock. each copy
+* carries the 1 ps that an XSPICE delay needs, so only the stated delays differ
+astart root start startup
+alate root late lateness
+aearly root early earliness
+.model startup d_buffer(rise_delay={nonoverlap+bottom_plate_delay+1p} fall_delay={nonoverlap+bottom_plate_delay+1p})
+.model lateness d_buffer(rise_delay={bottom_plate_delay+1p} fall_delay={bottom_plate_delay+1p})
+.model earliness d_buffer(rise_delay=1p fall_delay=1p)
+
+* phases
+ap1 [start late] dp1 phase_and
+ap1e [start early] dp1e phase_and
+ap2e [~start ~early] dp2e phase_and
+.model phase_and d_and(rise_delay=1p fall_delay=1p)
+
+* dac select
+acode [code] [dcode] decision
+.model decision adc_bridge(in_low={vdd/2} in_high={vdd/2})
+alatch dcode dp1 low low dec decb latch
+.model latch d_dff(clk_delay=1p set_delay=1p reset_delay=1p)
+alow low tie_low
+.model tie_low d_pulldown
+ap2dp [~start ~late dec] dp2dp phase_and
+ap2dn [~start ~late decb] dp2dn phase_and
+
+abridge [dp1 dp1e dp2e dp2dp dp2dn] [p1 p1e p2e p2dp p2dn] phases
+.model phases dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+.ends clocks

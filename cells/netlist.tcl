@@ -1,0 +1,139 @@
+#!/usr/bin/env tclsh
+# types out the sampler's netlist from the sizes:
+#   tclsh cells/netlist.tcl [SIZES [OUT]]   (design/sizes.tcl, cells/sampler.spice)
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root sizer]
+package require borsamp
+
+namespace eval ::netlist {
+    variable nfet sky130_fd_pr__nfet_01v8
+    variable pfet sky130_fd_pr__pfet_01v8
+    variable mim sky130_fd_pr__cap_mim_m3_1
+    variable ports {inp inn vrefp vrefn vcms sump sumn p1 p1e p2e p2dp p2dn vdd vss}
+}
+
+proc ::netlist::mos {name type drain gate source bulk w l} {
+    variable nfet
+    variable pfet
+    set model [expr {$type eq "n" ? $nfet : $pfet}]
+    return "$name $drain $gate $source $bulk $model w=$w l=$l"
+}
+
+# upper plate (capm) first, as the kit's model has it
+proc ::netlist::mim {name upper lower side} {
+    variable mim
+    return "$name $upper $lower $mim w=$side l=$side"
+}
+
+proc ::netlist::clkbuf {buffer l} {
+    set n1 [dict get $buffer first n]
+    set p1 [dict get $buffer first p]
+    set n2 [dict get $buffer last n]
+    set p2 [dict get $buffer last p]
+    return [list ".subckt clkbuf in out outb vdd vss" \
+                [mos XN1 n outb in vss vss $n1 $l] \
+                [mos XP1 p outb in vdd vdd $p1 $l] \
+                [mos XN2 n out outb vss vss $n2 $l] \
+                [mos XP2 p out outb vdd vdd $p2 $l] \
+                ".ends clkbuf"]
+}
+
+# the upper plate (top) charges to vdd while clk is low and rides on the input
+# while it is high. the pass, precharge and tie pfets sit in a well tied to
+# top, which is the highest node of the cell while the switch is on.
+proc ::netlist::bootswitch {input bootstrap} {
+    set l [dict get $input l]
+    set w [dict get $bootstrap devices]
+    return [list ".subckt bootswitch in out clk clkb vdd vss" \
+                [mos XS n in gate out vss [dict get $input w] $l] \
+                [mim XC top bottom [dict get $bootstrap side]] \
+                [mos XB n bottom gate in vss [dict get $w bottom] $l] \
+                [mos XPC p top gate vdd top [dict get $w precharge] $l] \
+                [mos XPS p top pgate gate top [dict get $w pass] $l] \
+                [mos XT p pgate gate top top [dict get $w tie] $l] \
+                [mos XF n pgate clk bottom vss [dict get $w follow] $l] \
+                [mos XL p pgate clk vdd vdd [dict get $w lift] $l] \
+                [mos XG n gate vdd guard vss [dict get $w guard] $l] \
+                [mos XD n guard clkb vss vss [dict get $w discharge] $l] \
+                [mos XBG n bottom clkb vss vss [dict get $w ground] $l] \
+                ".ends bootswitch"]
+}
+
+proc ::netlist::refswitch {reference} {
+    set l [dict get $reference l]
+    return [list ".subckt refswitch plate reference en enb vdd vss" \
+                [mos XN n plate en reference vss [dict get $reference w] $l] \
+                [mos XP p plate enb reference vdd [dict get $reference wp] $l] \
+                ".ends refswitch"]
+}
+
+proc ::netlist::caparray {cs} {
+    set lines [list ".subckt caparray islandp platep islandn platen"]
+    foreach side {p n} {
+        for {set unit 1} {$unit <= [dict get $cs units]} {incr unit} {
+            lappend lines [mim X[string toupper $side]$unit island$side plate$side [dict get $cs side]]
+        }
+    }
+    lappend lines ".ends caparray"
+    return $lines
+}
+
+proc ::netlist::sampler {switches} {
+    variable ports
+    set bottom [dict get $switches bottom_plate]
+    set summing [dict get $switches summing]
+    return [list ".subckt sampler $ports" \
+                "XK1 p1 s1 s1b vdd vss clkbuf" \
+                "XK1E p1e s1e s1eb vdd vss clkbuf" \
+                "XK2E p2e s2e s2eb vdd vss clkbuf" \
+                "XK2P p2dp s2p s2pb vdd vss clkbuf" \
+                "XK2N p2dn s2n s2nb vdd vss clkbuf" \
+                "XIP inp platep s1 s1b vdd vss bootswitch" \
+                "XIN inn platen s1 s1b vdd vss bootswitch" \
+                "XRPP platep vrefp s2p s2pb vdd vss refswitch" \
+                "XRNN platen vrefn s2p s2pb vdd vss refswitch" \
+                "XRPN platep vrefn s2n s2nb vdd vss refswitch" \
+                "XRNP platen vrefp s2n s2nb vdd vss refswitch" \
+                "XCS islandp platep islandn platen caparray" \
+                [mos XBP n islandp s1e vcms vss [dict get $bottom w] [dict get $bottom l]] \
+                [mos XBN n islandn s1e vcms vss [dict get $bottom w] [dict get $bottom l]] \
+                [mos XSP n islandp s2e sump vss [dict get $summing w] [dict get $summing l]] \
+                [mos XSN n islandn s2e sumn vss [dict get $summing w] [dict get $summing l]] \
+                ".ends sampler"]
+}
+
+proc ::netlist::text {sizes sizes_name} {
+    set switches [dict get $sizes switches]
+    set input [dict get $switches input]
+    set blocks [list \
+        [list "* sampler: differential bottom-plate sampler with bootstrapped input switches" \
+             "* generated by cells/netlist.tcl from $sizes_name; make cells remakes it"] \
+        [clkbuf [dict get $sizes buffer] [dict get $input l]] \
+        [bootswitch $input [dict get $sizes bootstrap]] \
+        [refswitch [dict get $switches reference]] \
+        [caparray [dict get $sizes cs]] \
+        [sampler $switches]]
+    return [join [lmap block $blocks {join $block \n}] \n\n]
+}
+
+proc ::netlist::write {root sizes_path out_path} {
+    set sizes [::borsamp::read_sizes $sizes_path]
+    set name [file normalize $sizes_path]
+    if {[string first $root/ $name] == 0} {
+        set name [string range $name [string length $root]+1 end]
+    }
+    set channel [open $out_path.new w]
+    puts $channel [text $sizes $name]
+    close $channel
+    file rename -force $out_path.new $out_path
+}
+
+if {[info script] eq $::argv0} {
+    set sizes_path [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root design sizes.tcl]}]
+    set out_path [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root cells sampler.spice]}]
+    if {[catch {::netlist::write $root $sizes_path $out_path} message]} {
+        puts stderr "netlist: $message"
+        exit 1
+    }
+}

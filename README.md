@@ -8,10 +8,10 @@ On a fresh machine, these two commands do all set-up:
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and runs `signoff run` on each configuration |
+| `make` | types out the sampler netlist, builds every layout and runs `signoff run` on each configuration |
 | `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
 
-Other targets are `make layout` (build/gds/CELL.gds), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make example` (doc/worked_example.md), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+Other targets are `make layout` (build/gds/CELL.gds), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
 
 ## Tools
 
@@ -37,9 +37,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | bin/ | borsamp, the sizer's front end |
 | sizer/ | the sizer, a Tcl package |
 | design/ | the specification, the generated constants per corner and the generated sizes |
-| cells/ | SPICE netlists of the cells |
+| cells/ | SPICE netlists of the cells, the sampler's generator and its plate connectivity check |
+| benches/ | bench decks, lib/ (clocks, integrator readout, parameters) and post/ (post scripts) |
 | layout/ | Magic Tcl layout scripts |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |
-| doc/ | design review table, sizer, budget |
+| doc/ | design review table, sizer, sampler, budget |
 | .ci/run | CI |

@@ -46,11 +46,11 @@ Half the input switch's channel charge, W L Cox (0.9 VDD − Vth(Vin)), must not
 
 ## Bottom-plate delay and clocks
 
-The early phase's last buffer stage is taken as an nfet of 2 um at full gate drive and in saturation. It discharges the gates of both sides' bottom-plate switches (channel and both overlaps) and 10 fF of wiring from VDD to vcms plus the switch threshold, after half of the 0.2 ns input edge. The delay between the early and late falling edges is the slowest turn-off time over the corners plus 0.5 ns for skew between the two buffer chains, rounded up to 0.1 ns. It is written into the clock table of design/sizes.tcl.
+The early phase's last buffer stage is an nfet of 2 um, as the clock buffer of the netlist draws it, at full gate drive and in saturation. It discharges the gates of both sides' bottom-plate switches (channel and both overlaps) and 10 fF of wiring from VDD to vcms plus the switch threshold, after half of the 0.2 ns input edge. The delay between the early and late falling edges is the slowest turn-off time over the corners plus 0.5 ns for skew between the two buffer chains, rounded up to 0.1 ns. It is written into the clock table of design/sizes.tcl.
 
 ## Bootstrap capacitor
 
-The capacitor shares its charge with the input switch's gate (channel and both overlaps) and, until the bootstrap cell is drawn, with the junctions of three devices of the input switch's width and 5 fF of wiring. It is the least square MIM that keeps 90 % of VDD across gate and source at every corner, never under the kit's 2 um side, and the gate drive at that size is reported with it. A capacitor past the 30 um side that the kit's generator draws is refused.
+The capacitor shares its charge with what the bootstrap cell of cells/sampler.spice puts on the boot node, the capacitor's upper plate joined to the switch gate while the switch is on. That is the gate (channel and both overlaps) of the input switch, of the bottom-plate follower and of the three pfets in the upper plate's well, the junctions of the guard nfet's drain and of the two pfet diffusions that lie off the node, every junction at zero bias, and 5 fF of wiring until the layout is extracted. The cell's other devices are sized as a share of the input switch's width, never under the kit's least width, and the sizes file lists them. Test netlist-3.1 computes the node again from the generated netlist at every corner. It is the least square MIM that keeps 90 % of VDD across gate and source at every corner, never under the kit's 2 um side, and the gate drive at that size is reported with it. A capacitor past the 30 um side that the kit's generator draws is refused.
 
 ## Pedestal and alternatives
 
@@ -84,7 +84,7 @@ The plain range is 0 to 0.699 V, set at ss_cold. Over that range the pfet of the
 | summing-side switch | 4.45/0.15 um, 646 ohm | ss_hot at vcms |
 | reference gate | nfet 3.81/0.15 um, pfet 14.94/0.15 um, 646 ohm | ss_cold at vrefp, where only the pfet conducts (overdrive 0.307 V) |
 | floating-node step | 0.131 V | ff_hot, input 0.5 V |
-| bootstrap capacitor | 9.87 um square, 175.3 fF | 90.0 % of VDD on the gate at ff_hot |
+| bootstrap capacitor | 10.14 um square, 185.0 fF | 90.0 % of VDD on the gate at ff_hot |
 | bottom-plate delay | 0.7 ns | 0.11 ns turn-off at ff_hot and 0.5 ns of skew |
 | clocks | p1 0 to 95 ns, p1e 0 to 94.3 ns, p2d 100 to 195 ns, p2e 100 to 194.3 ns | |
 
@@ -124,7 +124,7 @@ tests/cases/sizer/small.tcl is a sensor front end of 12 bit at OSR 128 and 1 MHz
 | bottom-plate and summing switches | 0.42/0.15 um, 10.8 kohm | the kit's least width |
 | reference gate | nfet 0.42/0.15 um, pfet 1.65/0.15 um, 9.1 kohm | the kit's least width |
 | floating-node step | 0.123 V | ff_hot, input 0.6 V |
-| bootstrap capacitor | 5.66 um square, 58.1 fF | 90.0 % of VDD on the gate at ff_hot |
+| bootstrap capacitor | 6.64 um square, 79.8 fF | 90.0 % of VDD on the gate at ff_hot; every device of the bootstrap cell at the kit's 0.42 um |
 
 Test small-1.2 holds the kT/C need within 1 % of a hand calculation (0.09607 pF), and small-1.3 holds every width and MIM side against the least sizes of the kit's Magic device generators. With the default floor of 0.3 V this specification is refused, because the reference pfet at vrefp 1.2 V is only 0.198 V over its fitted threshold at ss_cold. It sizes up to a floor of 0.197 V, and 0.198 V is refused at ss_cold (0.1976 V). The floating-node bound is met up to an input switch of 0.72 um (0.1985 V at ff_hot and 0.6 V) and refused from 0.73 um (0.201 V), so the 4.2 um of the default specification is refused here.
 
