@@ -121,12 +121,30 @@ Bootstrap capacitor
 -------------------
 
 The sizer takes the least bootstrap capacitor that keeps 90 % of VDD across
-the input switch's gate and source at every corner. With the 4.20/0.15 um
-input switch it is a 9.87 um square MIM of 175.3 fF at ff_hot, which gives
-90.0 % of VDD there (`make size`). The node it shares charge with holds an
-estimate of the bootstrap cell's junctions until that cell is drawn, so the
-margin is to be measured again on the cell. A capacitor ten times smaller
-keeps 47 % in the hand case of sizer test clock-3.3.
+the input switch's gate and source at every corner. The node it shares charge
+with is now the drawn bootstrap cell's gates and junctions and 5 fF of wiring,
+in place of the earlier estimate of three junctions of the input switch's
+width. With the 4.20/0.15 um input switch the capacitor is a 10.14 um square
+MIM of 185.0 fF at ff_hot, which gives 90.0 % of VDD there (`make size`). At
+ff_hot the node moved from 19.46 to 20.54 fF: 7.03 fF of other gates and 1.42
+fF of junctions replace the 7.36 fF of the three junctions. A capacitor ten
+times smaller keeps 47 % in the hand case of sizer test clock-3.3.
+
+An ngspice run of the generated sampler at ff_hot (test bootstrap-1.1) gives
+1.621 to 1.647 V between gate and input during p1 at inputs from 0.5 to
+1.3 V, against 0.9001 of 1.8 V, or 1.620 V, from the sizer. The schematic has
+no wiring, so it sits a little above the sizer's figure.
+
+With the capacitor cut to a tenth (3.10 um square, 21.1 fF at tt), the fft
+bench on the schematic gave 69.9 dB at tt, 71.8 dB at ss_cold, 75.8 dB at
+ss_hot and 55.6 dB at ff_hot (`signoff sim signoff/sampler.toml fft
+--schematic` on a copy of f43fe48 with the side changed). The planning run
+gave 30 to 35 dB. Here the gate drive fell to 0.99 to 1.08 V at tt and 0.83
+to 1.19 V at ff_hot over inputs from 0.5 to 1.3 V, which keeps the input
+switch conducting over the whole range, so the distortion comes from the
+input-dependent on-resistance while tracking. The 75 dB row still fails at
+three of the four corners, so the boot-capacitor fault is expected to be
+caught. That fault is built in part 7.
 
 Second review
 -------------

@@ -88,6 +88,29 @@ test lib-1.7 {no transfer phase overlaps a sampling phase} -body {
     expr {[value $clocks overlap_max] < 1e-6}
 } -result 1
 
+# the early and late edges exchanged in a copy of clocks.sp, as the
+# phase-swap fault will do, so p1e falls after p1
+set swapped_clocks [string map {
+    "alate root late lateness" "alate root late earliness"
+    "aearly root early earliness" "aearly root early lateness"
+} [read_file [file join $lib clocks.sp]]]
+set swapped_path [write_text [file join $folder swapped_clocks.sp] $swapped_clocks]
+set swapped [run_deck swapped [list \
+    ".include $swapped_path" \
+    "vcode code 0 1.8" \
+    "xclocks p1 p1e p2e p2dp p2dn code vdd 0 clocks" \
+    "vdd vdd 0 1.8" \
+    ".tran 0.01n 500n" \
+    ".control" "run" \
+    "meas tran p1_fall when v(p1)=0.9 fall=2" \
+    "meas tran p1e_fall when v(p1e)=0.9 fall=2" \
+    ".endc"]]
+
+test lib-1.8 {exchanging the two edge buffers of clocks.sp swaps the early and late phases} -body {
+    list [expr {$swapped_clocks ne [read_file [file join $lib clocks.sp]]}] \
+        [format %.3f [expr {([value $swapped p1e_fall] - [value $swapped p1_fall]) * 1e9}]]
+} -result [list 1 [format %.3f [expr {([table_edge p1 1] - [table_edge p1e 1]) * 1e9}]]]
+
 # readout
 
 # a capacitor of cs_nominal whose free plate falls 0.8 V during transfer gives

@@ -57,6 +57,12 @@ test netlist-1.6 {a garbled sizes file stops the parameter generator} -body {
     generate $parameters $bad [file join $folder garbled.sp]
 } -result [list 1 "parameters: sizes: [file join $folder garbled.tcl] cannot be read"]
 
+test netlist-1.7 {a clock table whose early edge is not before the late one stops the parameter generator} -body {
+    set text [string map {"p1e {0 94.3}" "p1e {0 95.2}"} [read_file [file join $root design sizes.tcl]]]
+    set bad [write_text [file join $folder late_early.tcl] $text]
+    generate $parameters $bad [file join $folder late_early.sp]
+} -match glob -result {1 {parameters: the clock table * is not one of equal phases with an early edge}}
+
 # devices
 
 test netlist-2.1 {every device is one of the kit's three, every other instance an own subcircuit} -body {

@@ -4,6 +4,10 @@ CI must finish within 60 minutes and is held under 100 CPU minutes, so that it a
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit f43fe48 (`make check`: nsampler layout, the sampler netlist, the nsampler sign-off, the sampler sign-off with the fft bench at seven corners, unit tests) | 8 | none | 158.6 s | 724 s |
+| `ngspice -b` of the fft deck at tt as signoff wrote it, with signoff's start-up file: 272 cycles (N = 256 and 16 start-up cycles) | 8 | any | 88.2 s | 87.3 s |
+| the same deck cut to 24 cycles (N = 8) | 8 | any | 9.6 s | 9.4 s |
+| the same deck cut to 8 cycles (N = 8, no start-up cycles) | 8 | any | 3.8 s | 3.7 s |
 | `.ci/run` on commit d1ee5d5 (`make check`: nsampler layout, nsampler sign-off with the predict bench and the least_ron fault, unit tests) | 8 | none | 42.1 s | 52.5 s |
 | `signoff run signoff/nsampler.toml -j 4` (lock, DRC, LVS, extraction, least_ron fault) | 8 | layout built | 10.3 s | 12.0 s |
 | `signoff run signoff/nsampler.toml -j 2` (as above, with the predict bench at seven corners; SIGNOFF PASS) | 8 | layout built | 13.2 s | 18.8 s |
@@ -15,3 +19,8 @@ CI must finish within 60 minutes and is held under 100 CPU minutes, so that it a
 On the same day and machine, `make test` on commit a876c8e (150 cases) took 17.2 s wall, against the 7.6 s measured when this table was first written. The sizer tests of the second specification and the threshold table add about 1.5 s. Figures of the first rows of this table, before the sizer was added: `make check` 7.7 s wall and 9.5 s CPU, the nsampler sign-off 3.3 s and 5.2 s, `make test` (16 cases) 3.0 s and 3.0 s. CI does not run `make constants`, because the constants are committed and test constants-6.1 refits tt alone and compares it with the committed file.
 
 The predict bench costs 5.3 s of CPU over the seven corners, run one after another, and its spec check took 4 s of the nsampler sign-off run at -j 2. Each corner's three ngspice runs load the models in about 0.1 s, far under the 4 s of the planning figure, so the bench's cost is its Tcl start-up, the sizer and three short transients.
+
+The fft bench costs 0.317 s a clock cycle at tt on the schematic, (88.2 − 9.6 s)/248 cycles, with 1.3 to 2.0 s of start-up (models, operating point and the read-out loop), so a 272-cycle run takes about 88 s. In the .ci/run on f43fe48 the seven corners ran side by side in 88 to 105 s each, 11.0 CPU minutes in all, and the spec check took 105 s of wall time. That is 91 % of the 12.1 CPU minutes of the whole run. The plan's estimate for this bench was 12 CPU minutes. On two cores the seven runs take about 5.5 minutes of wall time.
+
+FFTLONG
+

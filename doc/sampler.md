@@ -1,0 +1,119 @@
+# Sampler
+
+The sampler is one branch pair of the first integrator of a second-order 1-bit modulator: a differential bottom-plate sampler whose capacitors also carry the DAC charge. In the sampling phase each side's capacitor holds the input against vcms. In the transfer phase its input-side plate is driven to vrefp or vrefn, as the DAC decision selects, and its island gives up its charge to the summing node of the integrator. The bottom-plate switch on the island opens first (p1e), so the charge is fixed before the input switch starts to turn off and the input switch's channel charge does not depend on the input to first order.
+
+cells/sampler.spice is typed out from design/sizes.tcl by cells/netlist.tcl (`make cells`). It contains only sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 devices, and sub-cells are repeated rather than multiplied.
+
+## Nodes
+
+| node | capacitor plate | sampling (p1, p1e) | transfer (p2dp or p2dn, p2e) |
+|---|---|---|---|
+| platep, platen | met3, the MIM's second terminal | inp or inn through the bootstrapped switch on p1 | vrefp or vrefn through a transmission gate, chosen by the DAC decision |
+| islandp, islandn | capm, the MIM's first terminal | vcms through an nfet on p1e | sump or sumn through an nfet on p2e |
+
+With p2dp asserted, side p is driven to vrefp and side n to vrefn. With p2dn asserted the references are exchanged. The plate connections are held by cells/connections.tcl (design review finding DR5), which tests connections-1.1 to 2.10 run on the generated netlist and on broken copies in tests/cases/sampler/.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| inp, inn | in | differential input, common mode 0.9 V |
+| vrefp, vrefn | in | DAC levels, 1.3 V and 0.5 V |
+| vcms | in | summing-side common mode, 0.70 V |
+| sump, sumn | inout | summing nodes of the integrator |
+| p1, p1e | in | sampling phase, late and early |
+| p2e | in | transfer phase, early |
+| p2dp, p2dn | in | transfer phase gated by the DAC decision and by its inverse |
+| vdd, vss | supply | 1.8 V and ground |
+
+## Sub-cells
+
+| cell | instances | contents |
+|---|---|---|
+| clkbuf | 5 | two inverters: the first makes the complement (outb), the second the buffered phase (out) |
+| bootswitch | 2 | the input switch and its bootstrap circuit |
+| refswitch | 4 | nfet and pfet in parallel between the plate and one reference |
+| caparray | 1 | the MIM units of both sides |
+
+Every phase input goes through its own clkbuf, so each switch gate sees a drawn driver. The buffer's second stage is the 2 um nfet that the sizer's bottom-plate turn-off time assumes.
+
+The bootstrap cell is of the Abo and Gray kind. While p1 is low, the capacitor's lower plate (bottom) is grounded, its upper plate (top) is charged to VDD through a pfet whose gate is the switch gate, and the switch gate is discharged through a guard nfet (gate at VDD) in series with the discharge nfet. When p1 rises, the pass pfet joins top to the switch gate and the bottom follower joins bottom to the input, so the gate rides at the input plus the capacitor's share of VDD. The pass pfet's gate (pgate) follows bottom while p1 is high and is lifted to VDD, or tied to top by the tie pfet, while it is low. The three pfets whose diffusions reach top sit in an n-well tied to top, which is the highest node of the cell while the switch is on. Between edges no gate oxide has more than VDD across it. At the edges of p1 the follow nfet and the tie pfet see up to 2.1 V for a fraction of a nanosecond (ngspice transients at ss_cold and ff_hot with the input at 0.5 and 1.3 V). When top first shares its charge with the gate, bottom dips to −0.28 V (ff_hot, input 1.3 V), which stays under a junction's forward voltage.
+
+| device | from, to | gate | width, um |
+|---|---|---|---|
+| XS, input switch | in, out | gate | 4.20 |
+| XC, bootstrap capacitor | top, bottom | | 10.14 square |
+| XB, bottom follower | bottom, in | gate | 2.10 |
+| XPC, precharge pfet | top, vdd | gate | 1.05 |
+| XPS, pass pfet | top, gate | pgate | 1.05 |
+| XT, tie pfet | pgate, top | gate | 0.42 |
+| XF, follow nfet | pgate, bottom | clk | 1.05 |
+| XL, lift pfet | pgate, vdd | clk | 0.42 |
+| XG, guard nfet | gate, guard | vdd | 1.05 |
+| XD, discharge nfet | guard, vss | clkb | 1.05 |
+| XBG, ground nfet | bottom, vss | clkb | 1.05 |
+
+Every length is 0.15 um. The widths other than the input switch's are shares of it, set in the sizer (sizer/clock.tcl), which also uses them to find the node that the capacitor shares its charge with. Test netlist-3.1 computes that node again from the generated netlist.
+
+## Sizes
+
+| item | size | set by |
+|---|---|---|
+| Cs | 4 × 15.53 um square MIM units per side, 1.967 pF at tt | kT/C at 125 C at the low-capacitance corner |
+| input switch | 4.20/0.15 um | input_min_width |
+| bottom-plate and summing switches | 4.45/0.15 um | settling at ss_hot, vcms 0.70 V |
+| reference gates | nfet 3.81/0.15 um, pfet 14.94/0.15 um | settling at ss_cold, vrefp |
+| bootstrap capacitor | 10.14 um square, 185.0 fF at ff_hot | 90 % of VDD on the gate at ff_hot |
+| clock buffer | nfet 1.00 and 2.00 um, pfet 2.50 and 5.00 um | the sizer's 2 um driver |
+| bottom-plate delay | 0.7 ns | turn-off at ff_hot and 0.5 ns of skew |
+
+The sizer and its rules are described in doc/sizer.md.
+
+## Bench library
+
+benches/lib/clocks.sp makes the phases from one XSPICE oscillator at the sample rate. Three delayed copies of it (the start, the late edge and the early edge) are combined by XSPICE gates into p1, p1e, p2e, p2dp and p2dn, and dac_bridge drives the cell with 0.2 ns edges. The DAC decision is an analog input (above VDD/2 for d = +1), latched as p1 rises. The early and late edges are the two buffers lateness and earliness, so exchanging them swaps the phases. The timing comes from benches/lib/sizes.sp, which benches/lib/parameters.tcl types out from the clock table of design/sizes.tcl. Tests lib-1.1 to lib-1.7 measure the phases against that table.
+
+| phase | rises | falls |
+|---|---|---|
+| p1 | 0 ns | 95 ns |
+| p1e | 0 ns | 94.3 ns |
+| p2dp, p2dn | 100 ns | 195 ns |
+| p2e | 100 ns | 194.3 ns |
+
+The times are from the rise of p1. In a bench run the first p1 rises at 205.7 ns, and p1 is already high from 0 to 100.7 ns.
+
+benches/lib/readout.sp is the ideal integrator on each summing node: a voltage-controlled source of gain 1e5 around vcms, a feedback capacitor equal to the nominal Cs (1.967 pF) and a switch that clears it while p1 is high. Each output is read 2.5 ns after p2dp or p2dn falls, before p1 rises again. The differential output of a cycle is then (Vin − d · 0.8 V) · Cs/Cf. Test lib-2.1 checks the sense and scale of the readout with an ideal capacitor whose plate falls by 0.8 V.
+
+## fft bench
+
+benches/fft.sp drives a sine of 1.6 V peak-to-peak differential at bin J of N samples, J odd and prime near 1 MHz, with the DAC code held at d = +1. Sixteen start-up cycles are dropped, and the N outputs that follow are written to fft.record in the run folder. benches/post/fft.tcl takes the rectangular-window transform (tcllib's math::fourier) and prints fft.sfdr_db, the fundamental against the largest other bin from 1 to N/2, and the second and third harmonics in dBc (fft.hd2_dbc, fft.hd3_dbc). The fixed code puts the DAC term, −0.8 V, into bin 0, which is left out (design review finding DR4). The magnitudes are not scaled to one side, so a term at N/2 counts twice a sine of its amplitude and the SFDR errs low.
+
+CI runs N = 256 at J = 53 (1.035 MHz). `make fft-long` runs N = 4096 at J = 821 on the schematic at every corner. The transient keeps a largest step of 2 ns and reads the output on a 0.1 ns grid, with reltol 1e-4 from signoff/sampler.toml.
+
+## Results on the schematic
+
+The fft bench at N = 256 in `.ci/run` on a clean clone of f43fe48 (`signoff run signoff/sampler.toml`, schematic, reltol 1e-4, largest step 2 ns) gave these figures. The limit is 75 dB, and 85 dB is the stretch.
+
+| corner | sfdr_db | hd2_dbc | hd3_dbc |
+|---|---|---|---|
+| tt | 108.88 | −133.95 | −108.88 |
+| tt_cold | 111.09 | −131.99 | −111.09 |
+| tt_hot | 107.25 | −131.09 | −107.25 |
+| ss_cold | 108.64 | −131.81 | −108.64 |
+| ss_hot | 104.91 | −128.17 | −104.91 |
+| ff_cold | 115.55 | −138.03 | −115.55 |
+| ff_hot | 111.20 | −129.83 | −111.20 |
+
+The third harmonic sets the SFDR at every corner. The planning run at this design point, with ideal capacitors and a simpler bootstrap cell, gave 109 to 114 dB at tt, ss_cold, ss_hot and ff_hot, and these figures lie within about 4 dB of it. The fundamental read from the same records, over the 0.8 V input amplitude, is 0.99989 at tt, 1.1284 at ss_cold and ss_hot and 0.8792 at ff_cold and ff_hot. That is Cs/Cf, for the sizer's Cs at the high and low capacitance corners over the nominal is 1.1286 and 0.8790. Bin 0 holds the DAC term, 0.8 V times the same ratio.
+
+LONG
+
+An ngspice run at ff_hot, the sizer's drive corner (test bootstrap-1.1), gives 1.621 to 1.647 V between the input switch's gate and its input during p1, for inputs from 0.5 to 1.3 V. The sizer's share is 0.9001 of 1.8 V, or 1.620 V, with a 5 fF wiring allowance that the schematic does not have.
+
+The bottom-plate switch's gate passes vcms + 0.5 V 0.66 to 0.69 ns before the input switch's gate has fallen by 10 mV, at tt, ss_cold, ss_hot, ff_cold and ff_hot with the input at 1.3 V (ngspice transients of the generated cell with benches/lib/clocks.sp). The sizer's 0.7 ns delay therefore opens the island first at every corner that was run.
+
+With the bootstrap capacitor cut to a tenth (3.10 um square, 21.1 fF at tt) the gate drive fell to 0.99 to 1.08 V at tt and 0.83 to 1.19 V at ff_hot, and the fft bench gave 69.9 dB at tt, 71.8 dB at ss_cold, 75.8 dB at ss_hot and 55.6 dB at ff_hot (`signoff sim signoff/sampler.toml fft --schematic` on a copy of f43fe48 with the side changed). The planning run gave 30 to 35 dB. The switch still conducts over the whole range here, so the loss comes from the input-dependent on-resistance while tracking, and the 75 dB row fails at three of these four corners.
+
+## Not built yet
+
+The layout, and with it the extracted rows, and the pedestal, settle, droop and offset benches are not built yet. Each stands in signoff/pending.
