@@ -119,14 +119,7 @@ proc ::netlist::text {sizes sizes_name} {
 
 proc ::netlist::write {root sizes_path out_path} {
     set sizes [::borsamp::read_sizes $sizes_path]
-    set name [file normalize $sizes_path]
-    if {[string first $root/ $name] == 0} {
-        set name [string range $name [string length $root]+1 end]
-    }
-    set channel [open $out_path.new w]
-    puts $channel [text $sizes $name]
-    close $channel
-    file rename -force $out_path.new $out_path
+    ::borsamp::write_generated $out_path [text $sizes [::borsamp::project_name $root $sizes_path]]
 }
 
 if {[info script] eq $::argv0} {

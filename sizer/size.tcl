@@ -157,10 +157,23 @@ proc ::borsamp::size_command {root spec_path out_path} {
     variable limits_file
     set settling_uv [read_limit [file join $root $limits_file] settling_uv max]
     set sizes [size $spec $corners [expr {$settling_uv * 1e-6}]]
-    set text [format_sizes $sizes $spec_path]
-    set channel [open $out_path.new w]
+    write_generated $out_path [format_sizes $sizes $spec_path]
+    return $sizes
+}
+
+# a generated file appears whole or not at all
+proc ::borsamp::write_generated {path text} {
+    set channel [open $path.new w]
     puts $channel $text
     close $channel
-    file rename -force $out_path.new $out_path
-    return $sizes
+    file rename -force $path.new $path
+}
+
+# a source as a generated file names it, from the project root where it lies inside
+proc ::borsamp::project_name {root path} {
+    set name [file normalize $path]
+    if {[string first $root/ $name] == 0} {
+        return [string range $name [string length $root]+1 end]
+    }
+    return $name
 }
