@@ -24,7 +24,9 @@ xclocks p1 p1e p2e p2dp p2dn code vdd 0 clocks
 xdut inp inn vrefp vrefn vcms sump sumn p1 p1e p2e p2dp p2dn vdd 0 sampler
 xread sump sumn outp outn p1 vcms readout cf={cs_nominal}
 
-* 0.1 ns output grid for reading, 2 ns largest step
+* 0.1 ns output grid for reading, 2 ns largest step. only the outputs are
+* kept, because every node of a 4096-point run fills gigabytes
+.save v(outp) v(outn)
 .tran 0.1n {(startup+points)*period + read_at + 1n} 0 2n
 
 * one differential output per cycle, read after p2 falls and before p1 rises
