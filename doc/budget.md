@@ -22,5 +22,5 @@ The predict bench costs 5.3 s of CPU over the seven corners, run one after anoth
 
 The fft bench costs 0.317 s a clock cycle at tt on the schematic, (88.2 − 9.6 s)/248 cycles, with 1.3 to 2.0 s of start-up (models, operating point and the read-out loop), so a 272-cycle run takes about 88 s. In the .ci/run on f43fe48 the seven corners ran side by side in 88 to 105 s each, 11.0 CPU minutes in all, and the spec check took 105 s of wall time. That is 91 % of the 12.1 CPU minutes of the whole run. The plan's estimate for this bench was 12 CPU minutes. On two cores the seven runs take about 5.5 minutes of wall time.
 
-FFTLONG
+`make fft-long JOBS=7` on commit 8486c68 (seven 4112-cycle runs side by side) took 1556 s of wall time and 172.7 CPU minutes, about 25 CPU minutes a corner, which is 0.36 s a cycle. It is not part of CI. An earlier run of the same target, before the deck kept only the integrator outputs, saved every node and was killed at tt_cold for want of memory, at about 3.5 GB for one run.
 

@@ -71,7 +71,7 @@ The sizer and its rules are described in doc/sizer.md.
 
 ## Bench library
 
-benches/lib/clocks.sp makes the phases from one XSPICE oscillator at the sample rate. Three delayed copies of it (the start, the late edge and the early edge) are combined by XSPICE gates into p1, p1e, p2e, p2dp and p2dn, and dac_bridge drives the cell with 0.2 ns edges. The DAC decision is an analog input (above VDD/2 for d = +1), latched as p1 rises. The early and late edges are the two buffers lateness and earliness, so exchanging them swaps the phases. The timing comes from benches/lib/sizes.sp, which benches/lib/parameters.tcl types out from the clock table of design/sizes.tcl. Tests lib-1.1 to lib-1.7 measure the phases against that table.
+benches/lib/clocks.sp makes the phases from one XSPICE oscillator at the sample rate. Three delayed copies of it (the start, the late edge and the early edge) are combined by XSPICE gates into p1, p1e, p2e, p2dp and p2dn, and dac_bridge drives the cell with 0.2 ns edges. The DAC decision is an analog input (above VDD/2 for d = +1), latched as p1 rises. The early and late edges are the two buffers lateness and earliness, so exchanging them swaps the phases. Test lib-1.8 does that in a copy and finds p1e falling 0.7 ns after p1. The timing comes from benches/lib/sizes.sp, which benches/lib/parameters.tcl types out from the clock table of design/sizes.tcl. Tests lib-1.1 to lib-1.7 measure the phases against that table.
 
 | phase | rises | falls |
 |---|---|---|
@@ -104,9 +104,19 @@ The fft bench at N = 256 in `.ci/run` on a clean clone of f43fe48 (`signoff run 
 | ff_cold | 115.55 | −138.03 | −115.55 |
 | ff_hot | 111.20 | −129.83 | −111.20 |
 
-The third harmonic sets the SFDR at every corner. The planning run at this design point, with ideal capacitors and a simpler bootstrap cell, gave 109 to 114 dB at tt, ss_cold, ss_hot and ff_hot, and these figures lie within about 4 dB of it. The fundamental read from the same records, over the 0.8 V input amplitude, is 0.99989 at tt, 1.1284 at ss_cold and ss_hot and 0.8792 at ff_cold and ff_hot. That is Cs/Cf, for the sizer's Cs at the high and low capacitance corners over the nominal is 1.1286 and 0.8790. Bin 0 holds the DAC term, 0.8 V times the same ratio.
+The third harmonic sets the SFDR at every corner. The tt deck of that run, run again by ngspice with reltol 1e-5 and a largest step of 0.5 ns, gave 108.92 dB (HD2 −131.94 dBc, HD3 −108.92 dBc) in 220.6 s against 88 s, so the options move the SFDR by 0.04 dB there. The planning run at this design point, with ideal capacitors and a simpler bootstrap cell, gave 109 to 114 dB at tt, ss_cold, ss_hot and ff_hot, and these figures lie within about 4 dB of it. The fundamental read from the same records, over the 0.8 V input amplitude, is 0.99989 at tt, 1.1284 at ss_cold and ss_hot and 0.8792 at ff_cold and ff_hot. That is Cs/Cf, for the sizer's Cs at the high and low capacitance corners over the nominal is 1.1286 and 0.8790. Bin 0 holds the DAC term, 0.8 V times the same ratio.
 
-LONG
+`make fft-long` on commit 8486c68 (N = 4096, J = 821, the same options) gave these figures, within 0.6 dB of the 256-point ones.
+
+| corner | sfdr_db | hd2_dbc | hd3_dbc |
+|---|---|---|---|
+| tt | 109.25 | −135.24 | −109.25 |
+| tt_cold | 111.45 | −134.27 | −111.45 |
+| tt_hot | 107.61 | −131.01 | −107.61 |
+| ss_cold | 108.90 | −129.01 | −108.90 |
+| ss_hot | 105.30 | −128.19 | −105.30 |
+| ff_cold | 116.09 | −134.33 | −116.09 |
+| ff_hot | 111.62 | −129.79 | −111.62 |
 
 An ngspice run at ff_hot, the sizer's drive corner (test bootstrap-1.1), gives 1.621 to 1.647 V between the input switch's gate and its input during p1, for inputs from 0.5 to 1.3 V. The sizer's share is 0.9001 of 1.8 V, or 1.620 V, with a 5 fF wiring allowance that the schematic does not have.
 
