@@ -4,6 +4,8 @@ CI must finish within 60 minutes and is held under 100 CPU minutes, so that it a
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit edb568e (as on f43fe48, with the fft deck keeping only the integrator outputs; SIGNOFF PASS nsampler, SIGNOFF OPEN sampler, 281 cases and one listed miss) | 8 | none | 155.7 s | 700 s |
+| `make test` on commit edb568e | 8 | any | 27.8 s | 27.7 s |
 | `.ci/run` on commit f43fe48 (`make check`: nsampler layout, the sampler netlist, the nsampler sign-off, the sampler sign-off with the fft bench at seven corners, unit tests) | 8 | none | 158.6 s | 724 s |
 | `ngspice -b` of the fft deck at tt as signoff wrote it, with signoff's start-up file: 272 cycles (N = 256 and 16 start-up cycles) | 8 | any | 88.2 s | 87.3 s |
 | the same deck cut to 24 cycles (N = 8) | 8 | any | 9.6 s | 9.4 s |
