@@ -127,3 +127,38 @@ proc kit_generator_default {device key} {
     }
     return [dict get $defaults $key]
 }
+
+# a Tcl script as a user runs it: exit status and what it printed, both
+# streams together
+proc run_tclsh {script args} {
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output]
+    list $status [regsub {\nchild process exited abnormally$} $output ""]
+}
+
+# a command started from the project root with stdout and stderr kept apart
+# in folder: exit status, stdout, stderr
+proc run_apart {folder command} {
+    set printed [file join $folder stdout.txt]
+    set complaint [file join $folder stderr.txt]
+    set here [pwd]
+    cd $::root
+    set status [catch {exec {*}$command > $printed 2> $complaint}]
+    cd $here
+    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        set status [lindex $::errorCode 2]
+    }
+    list $status [read_file $printed] [read_file $complaint]
+}
+
+# every number that an ngspice log prints as 'name = number', in order
+proc printed_values {output name} {
+    set numbers {}
+    foreach {line number} [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)" $output] {
+        lappend numbers $number
+    }
+    if {[llength $numbers] == 0} {
+        error "no value of $name was printed"
+    }
+    return $numbers
+}
+

@@ -35,11 +35,7 @@ set deck [join [list "* bootstrapped gate drive at $corner" $header ".temp $temp
 set output [::borsamp::run_ngspice $folder $deck {"set numdgt=10"}]
 
 proc values {output name} {
-    set found [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)" $output]
-    set numbers {}
-    foreach {line number} $found {
-        lappend numbers $number
-    }
+    set numbers [printed_values $output $name]
     if {[llength $numbers] != [llength $::levels]} {
         error "[llength $numbers] values of $name for [llength $::levels] levels"
     }

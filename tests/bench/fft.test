@@ -52,17 +52,7 @@ proc figures_of {name points bin samples} {
 # the script as signoff starts it, from the project root, with stdout and
 # stderr apart
 proc run_script {run} {
-    set printed [file join $run stdout.txt]
-    set complaint [file join $run stderr.txt]
-    set here [pwd]
-    cd $::root
-    set status [catch {exec env SIGNOFF_DIR=$run [info nameofexecutable] benches/post/fft.tcl \
-                           > $printed 2> $complaint}]
-    cd $here
-    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
-        set status [lindex $::errorCode 2]
-    }
-    list $status [read_file $printed] [read_file $complaint]
+    run_apart $run [list env SIGNOFF_DIR=$run [info nameofexecutable] benches/post/fft.tcl]
 }
 
 # known answers

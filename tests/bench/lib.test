@@ -14,10 +14,7 @@ proc run_deck {name lines} {
 }
 
 proc value {output name} {
-    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $output -> number]} {
-        error "no value of $name was printed"
-    }
-    return $number
+    lindex [printed_values $output $name] 0
 }
 
 proc table_edge {phase which} {

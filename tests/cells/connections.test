@@ -38,17 +38,7 @@ proc shapes {devices} {
 # the script as a user starts it, from the project root, with stdout and
 # stderr apart
 proc run_script {args} {
-    set printed [file join $::folder stdout.txt]
-    set complaint [file join $::folder stderr.txt]
-    set here [pwd]
-    cd $::root
-    set status [catch {exec [info nameofexecutable] cells/connections.tcl {*}$args \
-                           > $printed 2> $complaint}]
-    cd $here
-    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
-        set status [lindex $::errorCode 2]
-    }
-    list $status [read_file $printed] [read_file $complaint]
+    run_apart $::folder [list [info nameofexecutable] cells/connections.tcl {*}$args]
 }
 
 # generated netlist

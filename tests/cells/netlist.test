@@ -11,11 +11,6 @@ set netlist [file join $root cells sampler.spice]
 set sizes [::borsamp::read_sizes [file join $root design sizes.tcl]]
 set kit_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__cap_mim_m3_1}
 
-proc generate {script args} {
-    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output]
-    list $status [regsub {\nchild process exited abnormally$} $output ""]
-}
-
 proc subckt_names {path} {
     regexp -all -inline -line {^\.subckt (\S+)} [read_file $path]
 }
@@ -24,43 +19,43 @@ proc subckt_names {path} {
 
 test netlist-1.1 {the committed netlist is what the generator writes from design/sizes.tcl} -body {
     set out [file join $folder sampler.spice]
-    lassign [generate $generator [file join $root design sizes.tcl] $out] status output
+    lassign [run_tclsh $generator [file join $root design sizes.tcl] $out] status output
     list $status [expr {[read_file $out] eq [read_file $netlist]}]
 } -result {0 1}
 
 test netlist-1.2 {the committed bench parameters are what their generator writes} -body {
     set out [file join $folder sizes.sp]
-    lassign [generate $parameters [file join $root design sizes.tcl] $out] status output
+    lassign [run_tclsh $parameters [file join $root design sizes.tcl] $out] status output
     list $status [expr {[read_file $out] eq [read_file [file join $root benches lib sizes.sp]]}]
 } -result {0 1}
 
 test netlist-1.3 {a missing sizes file stops the generator with a message} -body {
-    generate $generator [file join $folder none.tcl] [file join $folder none.spice]
+    run_tclsh $generator [file join $folder none.tcl] [file join $folder none.spice]
 } -result [list 1 "netlist: sizes: cannot read [file join $folder none.tcl] (run make size)"]
 
 test netlist-1.4 {a garbled sizes file stops the generator and writes nothing} -body {
     set bad [write_text [file join $folder garbled.tcl] "set sizes \{cs \{units 4\n"]
     set out [file join $folder garbled.spice]
-    lassign [generate $generator $bad $out] status output
+    lassign [run_tclsh $generator $bad $out] status output
     list $status $output [file exists $out]
 } -result [list 1 "netlist: sizes: [file join $folder garbled.tcl] cannot be read" 0]
 
 test netlist-1.5 {sizes with a field missing stop the generator} -body {
     set text [string map {" buffer \{" " spare \{"} [read_file [file join $root design sizes.tcl]]]
     set bad [write_text [file join $folder no_buffer.tcl] $text]
-    lassign [generate $generator $bad [file join $folder no_buffer.spice]] status output
+    lassign [run_tclsh $generator $bad [file join $folder no_buffer.spice]] status output
     list $status $output
 } -match glob -result {1 {netlist: *buffer*}}
 
 test netlist-1.6 {a garbled sizes file stops the parameter generator} -body {
     set bad [write_text [file join $folder garbled.tcl] "set sizes \{cs \{units 4\n"]
-    generate $parameters $bad [file join $folder garbled.sp]
+    run_tclsh $parameters $bad [file join $folder garbled.sp]
 } -result [list 1 "parameters: sizes: [file join $folder garbled.tcl] cannot be read"]
 
 test netlist-1.7 {a clock table whose early edge is not before the late one stops the parameter generator} -body {
     set text [string map {"p1e {0 94.3}" "p1e {0 95.2}"} [read_file [file join $root design sizes.tcl]]]
     set bad [write_text [file join $folder late_early.tcl] $text]
-    generate $parameters $bad [file join $folder late_early.sp]
+    run_tclsh $parameters $bad [file join $folder late_early.sp]
 } -match glob -result {1 {parameters: the clock table * is not one of equal phases with an early edge}}
 
 # devices
@@ -163,7 +158,7 @@ test netlist-4.1 {the second spec's sizes give a netlist of the kit's least widt
     set out [file join $folder small.spice]
     exec [info nameofexecutable] [file join $root bin borsamp] size \
         [file join $root tests cases sizer small.tcl] $sizes_path
-    lassign [generate $generator $sizes_path $out] status output
+    lassign [run_tclsh $generator $sizes_path $out] status output
     set least_mos [kit_generator_default sky130_fd_pr__nfet_01v8 wmin]
     set least_mim [kit_generator_default sky130_fd_pr__cap_mim_m3_1 wmin]
     set most_mim [kit_generator_default sky130_fd_pr__cap_mim_m3_1 wmax]

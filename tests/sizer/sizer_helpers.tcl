@@ -53,6 +53,5 @@ proc write_spec_from {base path changes} {
 
 # bin/borsamp as a user runs it: exit status and what it printed
 proc run_borsamp {args} {
-    set status [catch {exec tclsh [file join $::root bin borsamp] {*}$args 2>@1} output]
-    list $status [regsub {\nchild process exited abnormally$} $output ""]
+    run_tclsh [file join $::root bin borsamp] {*}$args
 }
