@@ -20,7 +20,7 @@ vinp inp 0 sin({vcm} {swing/4} {bin/(points*period)})
 vinn inn 0 sin({vcm} {-swing/4} {bin/(points*period)})
 vcode code 0 {vdd}
 
-xclocks p1 p1e p2e p2dp p2dn code vdd 0 clocks
+xclocks p1 p1e p2e p2dp p2dn code 0 vdd 0 clocks
 xdut inp inn vrefp vrefn vcms sump sumn p1 p1e p2e p2dp p2dn vdd 0 sampler
 xread sump sumn outp outn p1 vcms readout cf={cs_nominal}
 

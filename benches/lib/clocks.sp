@@ -1,12 +1,12 @@
-* non-overlapping clocks of the sampler, from one root clock of the sample rate
-* code is the DAC decision at the bench's level (above vdd/2 for d = +1),
-* latched as p1 rises and applied in the transfer phase that follows
+* non-overlapping clocks of the sampler, from one root clock that is high for
+* the track window and low for the transfer window. code is the DAC decision
+* at the bench's level (above vdd/2 for d = +1), latched as p1 rises and
+* applied in the transfer phase that follows. while hold is above vdd/2 every
+* phase stays low and the latch keeps its code.
 
-.subckt clocks p1 p1e p2e p2dp p2dn code vdd vss
-vrate rate vss 0
-aroot rate root oscillator
-.model oscillator d_osc(cntl_array=[0 1] freq_array=[{1/period} {1/period}]
-+ duty_cycle=0.5 init_phase=180 rise_delay=1p fall_delay=1p)
+.subckt clocks p1 p1e p2e p2dp p2dn code hold vdd vss track={period/2} transfer={period/2}
+vroot rootlevel vss pulse({vdd} 0 {track-1p} 1p 1p {transfer-1p} {track+transfer})
+aroot [rootlevel] [root] decision
 
 * every edge comes from one of three copies of the root clock. each copy
 * carries the 1 ps that an XSPICE delay needs, so only the stated delays differ
@@ -18,20 +18,21 @@ aearly root early earliness
 .model earliness d_buffer(rise_delay=1p fall_delay=1p)
 
 * phases
-ap1 [start late] dp1 phase_and
-ap1e [start early] dp1e phase_and
-ap2e [~start ~early] dp2e phase_and
+ahold [hold] [held] decision
+ap1 [start late ~held] dp1 phase_and
+ap1e [start early ~held] dp1e phase_and
+ap2e [~start ~early ~held] dp2e phase_and
 .model phase_and d_and(rise_delay=1p fall_delay=1p)
+.model decision adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * dac select
 acode [code] [dcode] decision
-.model decision adc_bridge(in_low={vdd/2} in_high={vdd/2})
 alatch dcode dp1 low low dec decb latch
 .model latch d_dff(clk_delay=1p set_delay=1p reset_delay=1p)
 alow low tie_low
 .model tie_low d_pulldown
-ap2dp [~start ~late dec] dp2dp phase_and
-ap2dn [~start ~late decb] dp2dn phase_and
+ap2dp [~start ~late ~held dec] dp2dp phase_and
+ap2dn [~start ~late ~held decb] dp2dn phase_and
 
 abridge [dp1 dp1e dp2e dp2dp dp2dn] [p1 p1e p2e p2dp p2dn] phases
 .model phases dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)

@@ -21,7 +21,7 @@ set deck [join [list "* bootstrapped gate drive at $corner" $header ".temp $temp
     "vdd vdd 0 {vdd}" "vrefp vrefp 0 {vrefp}" "vrefn vrefn 0 {vrefn}" "vcms vcms 0 {vcms}" \
     "vinp inp 0 {vin}" "vinn inn 0 {2*vcm - vin}" "vcode code 0 {vdd}" \
     "vsump sump 0 {vcms}" "vsumn sumn 0 {vcms}" \
-    "xclocks p1 p1e p2e p2dp p2dn code vdd 0 clocks" \
+    "xclocks p1 p1e p2e p2dp p2dn code 0 vdd 0 clocks" \
     "xdut inp inn vrefp vrefn vcms sump sumn p1 p1e p2e p2dp p2dn vdd 0 sampler" \
     ".tran 0.1n 1.1u 0 1n" \
     ".control" \

@@ -29,7 +29,7 @@ proc table_edge {phase which} {
 set clocks [run_deck clocks [list \
     ".include [file join $lib clocks.sp]" \
     "vcode code 0 pwl(0 1.8 500n 1.8 500.2n 0)" \
-    "xclocks p1 p1e p2e p2dp p2dn code vdd 0 clocks" \
+    "xclocks p1 p1e p2e p2dp p2dn code 0 vdd 0 clocks" \
     "vdd vdd 0 1.8" \
     ".tran 0.01n 1000n" \
     ".control" "run" \
@@ -95,7 +95,7 @@ set swapped_path [write_text [file join $folder swapped_clocks.sp] $swapped_cloc
 set swapped [run_deck swapped [list \
     ".include $swapped_path" \
     "vcode code 0 1.8" \
-    "xclocks p1 p1e p2e p2dp p2dn code vdd 0 clocks" \
+    "xclocks p1 p1e p2e p2dp p2dn code 0 vdd 0 clocks" \
     "vdd vdd 0 1.8" \
     ".tran 0.01n 500n" \
     ".control" "run" \
@@ -107,6 +107,78 @@ test lib-1.8 {exchanging the two edge buffers of clocks.sp swaps the early and l
     list [expr {$swapped_clocks ne [read_file [file join $lib clocks.sp]]}] \
         [format %.3f [expr {([value $swapped p1e_fall] - [value $swapped p1_fall]) * 1e9}]]
 } -result [list 1 [format %.3f [expr {([table_edge p1 1] - [table_edge p1e 1]) * 1e9}]]]
+
+# longer windows and the hold input
+
+regexp {period=(\S+)} [read_file [file join $lib sizes.sp]] -> period
+
+set windows [run_deck windows [list \
+    ".include [file join $lib clocks.sp]" \
+    "vcode code 0 1.8" \
+    "xlong p1 p1e p2e p2dp p2dn code 0 vdd 0 clocks track={5*period}" \
+    "xslow q1 q1e q2e q2dp q2dn code 0 vdd 0 clocks transfer={5*period}" \
+    "vdd vdd 0 1.8" \
+    ".tran 0.01n 2500n" \
+    ".control" "run" \
+    "meas tran p1_rise when v(p1)=0.9 rise=1" \
+    "meas tran p1_fall when v(p1)=0.9 fall=2" \
+    "meas tran p2e_rise when v(p2e)=0.9 rise=1" \
+    "meas tran p2e_fall when v(p2e)=0.9 fall=1" \
+    "meas tran q1_rise when v(q1)=0.9 rise=1" \
+    "meas tran q2e_rise when v(q2e)=0.9 rise=1" \
+    "meas tran q2e_fall when v(q2e)=0.9 fall=1" \
+    ".endc"]]
+
+proc width {run from to} {
+    format %.3f [expr {([value $run $to] - [value $run $from]) * 1e9}]
+}
+
+test lib-1.9 {a track window of five periods lengthens p1 alone} -body {
+    list [width $windows p1_rise p1_fall] [width $windows p2e_rise p2e_fall] \
+        [format %.3f [expr {[value $windows p1_rise] * 1e9}]]
+} -result [list [format %.3f [expr {([table_edge p1 1] - [table_edge p1 0]) * 1e9 + 4.5 * $period * 1e9}]] \
+               [format %.3f [expr {([table_edge p2e 1] - [table_edge p2e 0]) * 1e9}]] \
+               [format %.3f [expr {([value $clocks p1_rise] + 4.5 * $period) * 1e9}]]]
+
+test lib-1.10 {a transfer window of five periods lengthens p2e alone} -body {
+    list [width $windows q2e_rise q2e_fall] \
+        [format %.3f [expr {([value $windows q1_rise] - [value $windows q2e_fall]) * 1e9}]]
+} -result [list [format %.3f [expr {([table_edge p2e 1] - [table_edge p2e 0]) * 1e9 + 4.5 * $period * 1e9}]] \
+               [format %.3f [expr {([table_edge p1 0] + $period - [table_edge p2e 1]) * 1e9}]]]
+
+# hold is high from 302 to 502 ns, over the transfer phase that would cross
+# 0.9 V at 305.8 ns and the track phase that would cross it at 405.8 ns. the
+# code falls at 400 ns, so the transfer at 505.8 ns still takes the code
+# latched at 205.8 ns
+set held [run_deck held [list \
+    ".include [file join $lib clocks.sp]" \
+    "vcode code 0 pwl(0 1.8 400n 1.8 400.2n 0)" \
+    "vhold hold 0 pwl(0 0 302n 0 302.2n 1.8 502n 1.8 502.2n 0)" \
+    "xclocks p1 p1e p2e p2dp p2dn code hold vdd 0 clocks" \
+    "vdd vdd 0 1.8" \
+    ".tran 0.01n 800n" \
+    ".control" "run" \
+    "meas tran p1_second when v(p1)=0.9 rise=2" \
+    "meas tran p1e_second when v(p1e)=0.9 rise=2" \
+    "meas tran p2e_second when v(p2e)=0.9 rise=2" \
+    "meas tran p2dp_first when v(p2dp)=0.9 rise=1" \
+    "let phases = v(p1) + v(p1e) + v(p2e) + v(p2dp) + v(p2dn)" \
+    "meas tran held_max max phases from=303n to=502n" \
+    ".endc"]]
+
+test lib-1.11 {while hold is high every phase stays low} -body {
+    expr {[value $held held_max] < 1e-6}
+} -result 1
+
+test lib-1.12 {after hold the phases go on at their usual times, one period later} -body {
+    list [format %.1f [expr {[value $held p2e_second] * 1e9}]] \
+        [format %.1f [expr {[value $held p1_second] * 1e9}]] \
+        [format %.1f [expr {[value $held p1e_second] * 1e9}]]
+} -result {505.8 605.8 605.8}
+
+test lib-1.13 {the latch keeps its code through the hold} -body {
+    format %.1f [expr {[value $held p2dp_first] * 1e9}]
+} -result 505.8
 
 # readout
 
