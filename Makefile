@@ -7,7 +7,7 @@ CELLS = nsampler
 CONFIGS = nsampler sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit cells layout signoff constants size example fft-long test test-sizer check clean
+.PHONY: all kit cells layout signoff constants size example fft-long convergence test test-sizer check clean
 
 all: signoff
 
@@ -50,6 +50,29 @@ example:
 # a corner on one core
 fft-long:
 	signoff sim signoff/sampler.toml fft --schematic --at points=4096 --at bin=821 -j $(JOBS)
+
+# the convergence pair: each figure at tt and ss_cold with the options of
+# signoff/sampler.toml (reltol 1e-4, largest step 2 ns in the decks), then with
+# reltol ten times and the largest step four times smaller. each must move by
+# less than a tenth of its limit
+PAIRS = pedestal:pedestal_uv settle:settling_uv droop:droop_uv
+PAIR_CORNERS = tt ss_cold
+RUNS = build/convergence
+
+convergence: cells
+	rm -rf $(RUNS)
+	mkdir -p $(RUNS)/chosen $(RUNS)/tight
+	@for pair in $(PAIRS); do \
+	  bench=$${pair%%:*}; \
+	  for corner in $(PAIR_CORNERS); do \
+	    signoff sim signoff/sampler.toml $$bench --schematic --corner $$corner > $(RUNS)/chosen/$$bench-$$corner.txt || exit 1; \
+	    cp build/signoff/sampler.sim.$$bench/spec/values.csv $(RUNS)/chosen/$$bench-$$corner.csv; \
+	    signoff sim signoff/sampler.toml $$bench --schematic --corner $$corner -D reltol=1e-5 --at max_step=0.5n > $(RUNS)/tight/$$bench-$$corner.txt || exit 1; \
+	    cp build/signoff/sampler.sim.$$bench/spec/values.csv $(RUNS)/tight/$$bench-$$corner.csv; \
+	  done; \
+	done
+	tclsh benches/convergence.tcl signoff/sampler.limits.toml $(RUNS) \
+	  $$(for pair in $(PAIRS); do for corner in $(PAIR_CORNERS); do printf '%s@%s,' $$pair $$corner; done; done | sed 's/,$$//')
 
 test:
 	tclsh tests/all.tcl
