@@ -5,8 +5,15 @@
 * phase stays low and the latch keeps its code.
 
 .subckt clocks p1 p1e p2e p2dp p2dn code hold vdd vss track={period/2} transfer={period/2}
-vroot rootlevel vss pulse({vdd} 0 {track-1p} 1p 1p {transfer-1p} {track+transfer})
-aroot [rootlevel] [root] decision
+* the oscillator starts 1 ps before its rising edge, since a start on the edge
+* loses the first cycle when the windows differ. the root stays digital,
+* because a pulse source through adc_bridge put the edges on the analog time
+* steps, up to 0.2 ns late, and cost 30 dB of sfdr
+vrate rate vss 0
+aroot rate root oscillator
+.model oscillator d_osc(cntl_array=[0 1] freq_array=[{1/(track+transfer)} {1/(track+transfer)}]
++ duty_cycle={track/(track+transfer)} init_phase={360*(transfer-1p)/(track+transfer)}
++ rise_delay=1p fall_delay=1p)
 
 * every edge comes from one of three copies of the root clock. each copy
 * carries the 1 ps that an XSPICE delay needs, so only the stated delays differ
