@@ -37,7 +37,9 @@ then. Part numbers follow the order of work in the Borsamp architecture.
        refused.
      - Sizer test switch-4.1 (vcms at 0.9 V at ss_cold is refused) and
        switch-4.2 (vcms 0.70 V is chosen and 0.71 V is refused). The settle
-       bench is not built yet; part 6 builds it.
+       bench at ss_cold on the schematic gives 0.85 uV with the track window
+       and 1.23 uV with the transfer window ten times longer, against 50 uV
+       (.ci/run on 5fee528).
    * - DR3
      - The 10/0.18 um plain sampler with its gate at 1.8 V does not conduct
        above about 0.8 V at ss -40 C, so the predict rows fail by orders of
@@ -61,8 +63,10 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - Tests fft-1.1 to fft-1.3 of the fft post script, on synthetic
        records that carry a DC term of twice the fundamental, a term at N/2
        and harmonics of known size. The fft bench holds the DAC code fixed
-       and leaves bin 0 out (schematic at all seven corners). The pedestal
-       fit is not built yet; part 6 builds it.
+       and leaves bin 0 out (schematic at all seven corners). Tests
+       pedestal-1.1 to 1.3 check the pedestal fit on records that carry the
+       DAC term, a DC term and a bow of known size, and the pedestal bench
+       at tt reads the DAC term as 0.80001 V (.ci/run on 5fee528).
    * - DR5
      - Reference switches drawn on the summing-side plate drive the virtual
        ground and leave the input-side plate floating in transfer, yet
@@ -74,8 +78,10 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - Tests connections-1.1 and 1.2 hold the generated netlist to the
        rule, and connections-2.1 to 2.10 fail netlists with the plates
        swapped, the reference switches on the islands and other breaks
-       (cells/connections.tcl, cases in tests/cases/sampler/). The settle
-       run is not built yet; part 6 builds it.
+       (cells/connections.tcl, cases in tests/cases/sampler/). In the
+       settle bench at tt every output is (Vin − d · 0.8 V) · Cs/Cf within
+       1e-4, and the pedestal fit reads the DAC step as 0.80001 V
+       (.ci/run on 5fee528).
    * - DR6
      - The CI budget counted 91 CPU minutes, but model loading in 280 offset
        runs, fault runs at every corner and a two-sampler modulator make 117
@@ -84,8 +90,10 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - The second integrator is behavioural, the offset deck is as short as
        one averaged code pair, and each bench's measured cost goes into
        doc/budget.md before it joins CI.
-     - doc/budget.md, from part 1 on. It records `make check` and the
-       nsampler sign-off run now.
+     - doc/budget.md, from part 1 on. The offset deck is three cycles (one
+       start-up cycle and one code pair), and its 280 runs cost 6 CPU
+       minutes. Each bench's runs, start-up and per-cycle cost, and `.ci/run`
+       on 5fee528 at 17.7 CPU minutes, are recorded there.
    * - DR7
      - A repeated ngspice run always agrees with itself, so the old accuracy
        rule could not fail. The default reltol left a transfer output 26 uV
@@ -94,8 +102,9 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - Simulator options are chosen by a convergence pair (reltol ten times
        smaller, maximum step four times smaller), and each figure must move
        by less than a tenth of its limit.
-     - Not built yet. Part 6 builds the convergence make target and its
-       record in doc/budget.md.
+     - `make convergence` (benches/convergence.tcl, tests convergence-1.1 to
+       4.6) and its record in doc/budget.md. The largest move was 0.99 uV
+       (pedestal at tt) against bounds of 20 and 5 uV.
    * - DR8
      - The phase-swap fault moves the differential pedestal by 7 to 20 uV
        against a 200 uV limit, and a fault that fails nothing fails

@@ -106,7 +106,7 @@ set probe [string map [list \
 set probed [simulate probe tt $leaky $probe]
 set island_hold [printed_values $probed island_hold]
 
-# the wider XBP raised offset_mv by 0.1394 mV, and the island of the small
+# the wider XBP raised offset_mv by 0.1393 mV, and the island of the small
 # deck fell by 0.1406 mV, so electrons left on islandp raise the offset as
 # +q/Cs has it. by hand, the kit's toxe of 4.148 nm gives Cox = 8.3 fF/um2
 # and a channel of 0.56 fF. with Vth 0.83 V at vsb = 0.7 V (tt constants)
@@ -137,7 +137,7 @@ test hand-2.2 {the off switches of an island leak under 0.5 uV a period at ff_ho
 # bench the island floats with its plate once the input switch opens, and the
 # switch's injection on their small parasitics pulls both down by 0.17 to
 # 0.22 V, so the leak runs from 0.48 V (positive end) and 0.53 V (negative
-# end). those give 48.4 and 53.9 uV against the bench's 48.7 and 54.3 uV.
+# end). those give 48.5 and 53.9 uV against the bench's 48.4 and 53.7 uV.
 test hand-2.3 {a 1 GOhm leak on islandp droops by vcms period / (R Cs)} -body {
     set droop [dict get [::droop::figures $leaked] droop_uv]
     set expected [expr {$vcms * $period / (1e9 * $cs) * 1e6}]

@@ -11,7 +11,7 @@ On a fresh machine, these two commands do all set-up:
 | `make` | types out the sampler netlist, builds every layout and runs `signoff run` on each configuration |
 | `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
 
-Other targets are `make layout` (build/gds/CELL.gds), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+Other targets are `make layout` (build/gds/CELL.gds), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
 
 ## Tools
 

@@ -71,7 +71,7 @@ The sizer and its rules are described in doc/sizer.md.
 
 ## Bench library
 
-benches/lib/clocks.sp makes the phases from one XSPICE oscillator at the sample rate. Three delayed copies of it (the start, the late edge and the early edge) are combined by XSPICE gates into p1, p1e, p2e, p2dp and p2dn, and dac_bridge drives the cell with 0.2 ns edges. The DAC decision is an analog input (above VDD/2 for d = +1), latched as p1 rises. The early and late edges are the two buffers lateness and earliness, so exchanging them swaps the phases. Test lib-1.8 does that in a copy and finds p1e falling 0.7 ns after p1. The timing comes from benches/lib/sizes.sp, which benches/lib/parameters.tcl types out from the clock table of design/sizes.tcl. Tests lib-1.1 to lib-1.7 measure the phases against that table.
+benches/lib/clocks.sp makes the phases from one XSPICE oscillator, the root clock, which is high for the track window and low for the transfer window. Both windows are half a period unless the instance sets track or transfer. Three delayed copies of the root (the start, the late edge and the early edge) are combined by XSPICE gates into p1, p1e, p2e, p2dp and p2dn, and dac_bridge drives the cell with 0.2 ns edges. The DAC decision is an analog input (above VDD/2 for d = +1), latched as p1 rises. While the hold input is above VDD/2 every phase stays low and the latch keeps its code. The early and late edges are the two buffers lateness and earliness, so exchanging them swaps the phases. Test lib-1.8 does that in a copy and finds p1e falling 0.7 ns after p1. The timing comes from benches/lib/sizes.sp, which benches/lib/parameters.tcl types out from the clock table of design/sizes.tcl. Tests lib-1.1 to lib-1.7 measure the phases against that table, lib-1.9 and lib-1.10 the longer windows, and lib-1.11 to lib-1.13 the hold input.
 
 | phase | rises | falls |
 |---|---|---|
@@ -90,6 +90,23 @@ benches/fft.sp drives a sine of 1.6 V peak-to-peak differential at bin J of N sa
 
 CI runs N = 256 at J = 53 (1.035 MHz). `make fft-long` runs N = 4096 at J = 821 on the schematic at every corner. The transient keeps a largest step of 2 ns and reads the output on a 0.1 ns grid, with reltol 1e-4 from signoff/sampler.toml.
 
+## Pedestal, settle, droop and offset benches
+
+These benches read the same integrator outputs as the fft bench, one per cycle, together with the differential input at mid-track and the DAC decision that the transfer phase applied (from p2dp and p2dn). Each deck writes them to a record in the run folder as groups of case, vin, code and output lines, which benches/post/record.tcl reads, and a Tcl post script prints the figures. Every figure is referred to the input by dividing by the gain Cs/Cf that the bench measures from its own outputs, so the capacitance corners do not scale it.
+
+| bench | stimulus | DAC term removed by | figure |
+|---|---|---|---|
+| pedestal | 17 DC levels from −0.8 to 0.8 V differential, code alternating, three start-up cycles at the first level and then two cycles a level | the code as a regressor of the least-squares fit a·Vin + b·d + c, with one cycle of each code at every level | pedestal.pedestal_uv, the largest residual over a |
+| settle | Vin at +0.8 and −0.8 V with the code held opposite, so the plates step 1.6 V differential in every phase; cycle 3 read with the normal windows, with the track window ten times longer and with the transfer window ten times longer | the same input and code in the three runs | settle.settling_uv (track window) and settle.transfer_settling_uv (transfer window), the larger end of each |
+| droop | the settle bench's inputs and code; cycle 3 read as usual, and cycle 4 read after one extra period of hold | the same input and code in both reads | droop.droop_uv, the larger end |
+| offset | Vin = 0, code alternating, one start-up cycle and one code pair | the mean over one cycle of each code | offset.offset_mv; signoff takes the mean and 3 sigma of 40 mismatch samples at each corner |
+
+For the longer windows the root clock's high or low time is five periods, so p1 lasts 995 ns against 95 ns, or p2e 994.3 ns against 94.3 ns. The droop bench's hold input is high from 2 ns after the root clock falls in cycle 4 to 2 ns after it falls in cycle 5. That removes the transfer phase of cycle 4 and the track phase of cycle 5, so the island of cycle 4 floats for one more period, and the integrator is not reset before its transfer. The pedestal bench steps its input 2 ns into the transfer phase before each new level, while the input switches are open. The offset bench's start-up cycle charges the bootstrap capacitors from the operating point. In a run with no start-up cycle and three code pairs, the first output differed from the later ones of the same code by 0.4 uV at tt and 4.0 uV at ss_cold, and the later ones agreed within 0.9 uV (`signoff sim signoff/sampler.toml offset --samples 0 --at startup=0 --at pairs=3` on 5fee528).
+
+The transfer-window run is the proof of the reference gates that the sizer sized at ss_cold (borsamp:sizer:dac_switches), and the settle bench at ss_cold covers the bottom-plate and summing switches at vcms (design review finding DR2).
+
+Each deck states its largest step as max_step, 2 ns. `make convergence` runs the pedestal, settle and droop benches at tt and ss_cold with the options of signoff/sampler.toml and again with reltol ten times and the largest step four times smaller, and benches/convergence.tcl fails if a figure moves by a tenth of its limit or more (design review finding DR7). The record is in doc/budget.md.
+
 ## Results on the schematic
 
 The fft bench at N = 256 in `.ci/run` on a clean clone of f43fe48 (`signoff run signoff/sampler.toml`, schematic, reltol 1e-4, largest step 2 ns) gave these figures. The limit is 75 dB, and 85 dB is the stretch.
@@ -104,7 +121,7 @@ The fft bench at N = 256 in `.ci/run` on a clean clone of f43fe48 (`signoff run 
 | ff_cold | 115.55 | −138.03 | −115.55 |
 | ff_hot | 111.20 | −129.83 | −111.20 |
 
-The third harmonic sets the SFDR at every corner. The tt deck of that run, run again by ngspice with reltol 1e-5 and a largest step of 0.5 ns, gave 108.92 dB (HD2 −131.94 dBc, HD3 −108.92 dBc) in 220.6 s against 88 s, so the options move the SFDR by 0.04 dB there. The planning run at this design point, with ideal capacitors and a simpler bootstrap cell, gave 109 to 114 dB at tt, ss_cold, ss_hot and ff_hot, and these figures lie within about 4 dB of it. The fundamental read from the same records, over the 0.8 V input amplitude, is 0.99989 at tt, 1.1284 at ss_cold and ss_hot and 0.8792 at ff_cold and ff_hot. That is Cs/Cf, for the sizer's Cs at the high and low capacitance corners over the nominal is 1.1286 and 0.8790. Bin 0 holds the DAC term, 0.8 V times the same ratio.
+In `.ci/run` on 5fee528, whose clock edges come 1 ps later, the same bench gave 104.96 to 115.57 dB, within 0.08 dB of these figures. The third harmonic sets the SFDR at every corner. The tt deck of that run, run again by ngspice with reltol 1e-5 and a largest step of 0.5 ns, gave 108.92 dB (HD2 −131.94 dBc, HD3 −108.92 dBc) in 220.6 s against 88 s, so the options move the SFDR by 0.04 dB there. The planning run at this design point, with ideal capacitors and a simpler bootstrap cell, gave 109 to 114 dB at tt, ss_cold, ss_hot and ff_hot, and these figures lie within about 4 dB of it. The fundamental read from the same records, over the 0.8 V input amplitude, is 0.99989 at tt, 1.1284 at ss_cold and ss_hot and 0.8792 at ff_cold and ff_hot. That is Cs/Cf, for the sizer's Cs at the high and low capacitance corners over the nominal is 1.1286 and 0.8790. Bin 0 holds the DAC term, 0.8 V times the same ratio.
 
 `make fft-long` on commit 8486c68 (N = 4096, J = 821, the same options) gave these figures, within 0.6 dB of the 256-point ones.
 
@@ -124,6 +141,26 @@ The bottom-plate switch's gate passes vcms + 0.5 V 0.66 to 0.69 ns before the in
 
 With the bootstrap capacitor cut to a tenth (3.10 um square, 21.1 fF at tt) the gate drive fell to 0.99 to 1.08 V at tt and 0.83 to 1.19 V at ff_hot, and the fft bench gave 69.9 dB at tt, 71.8 dB at ss_cold, 75.8 dB at ss_hot and 55.6 dB at ff_hot (`signoff sim signoff/sampler.toml fft --schematic` on a copy of f43fe48 with the side changed). The planning run gave 30 to 35 dB. The switch still conducts over the whole range here, so the loss comes from the input-dependent on-resistance while tracking, and the 75 dB row fails at three of these four corners.
 
+The pedestal, settle, droop and offset benches in `.ci/run` on a clean clone of 5fee528 (`signoff run signoff/sampler.toml`, schematic, reltol 1e-4, largest step 2 ns) gave these figures. The offset columns are the mean and 3 sigma over 40 mismatch samples at each corner.
+
+| corner | pedestal_uv | settling_uv | transfer_settling_uv | droop_uv | offset mean, mV | offset 3 sigma, mV |
+|---|---|---|---|---|---|---|
+| tt | 0.974 | 0.120 | 1.939 | 0.215 | −0.0032 | 0.0243 |
+| tt_cold | 1.113 | 0.051 | 0.819 | 0.283 | −0.0034 | 0.0252 |
+| tt_hot | 1.243 | 0.912 | 2.303 | 0.271 | −0.0031 | 0.0229 |
+| ss_cold | 0.890 | 0.855 | 1.234 | 0.771 | −0.0032 | 0.0241 |
+| ss_hot | 0.609 | 0.300 | 0.922 | 0.216 | −0.0029 | 0.0215 |
+| ff_cold | 1.036 | 0.043 | 3.219 | 0.160 | −0.0033 | 0.0243 |
+| ff_hot | 1.187 | 6.423 | 0.734 | 0.053 | −0.0035 | 0.0260 |
+
+The limits are 200 uV for the pedestal, 50 uV for settling and droop and 1 mV for |mean| + 3 sigma of the offset, so each row is met on the schematic with a wide margin. In `make convergence` the pedestal, settling and droop figures at tt and ss_cold fell from 0.12 to 0.97 uV to 0.007 to 0.026 uV with the tighter options (doc/budget.md), so at those corners the figures above are the simulator's error rather than the circuit's. The other corners were not run with the tighter options.
+
+At ff_hot the settling figure comes from the reference run, not from the normal one. Over the 1 us track window the bootstrapped gate drive falls from 1.62 to 1.40 V with the input at 1.3 V, against 1.63 to 1.62 V over the normal window, so the input switch turns off from another on-resistance and with less channel charge (an ngspice run of the settle deck at ff_hot that also printed the gate drive).
+
+The transfer figure is the proof of the reference gates: with the transfer window ten times longer the output moves by at most 3.2 uV, at ff_cold, so borsamp:sizer:dac_switches is closed. The mean offset of about −3 uV is nearly the same at every corner because every corner draws the same 40 seeds. Without mismatch the offset at tt is 0.2 uV (the nominal run of test hand-1.1).
+
+Test hand-1.1 widens one bottom-plate switch by 10 % in a copy of the cell and finds the offset moved by 0.139 mV, against 0.141 mV for the step that the extra 0.445 um of width alone gives an island of Cs (a second ngspice run). Test hand-2.6 compares the droop with a 1 GOhm leak planted on islandp in a copy of the cell (48.4 and 53.7 uV at the two ends) with the leak's current at the island's mean voltage over the longer hold (48.5 and 53.9 uV). The island floats with its plate at 0.48 to 0.53 V there, because the input switch's charge pulls both down once it opens, so test hand-2.3, which assumed vcms, finds the bench at 0.75 of its hand value and is a listed miss. The island's real leakage, from an operating point of its two off switches at ss_hot and ff_hot, is the 1.42 pA of ngspice's junction gmin, the same on both sides (tests hand-2.1 and hand-2.2). It would droop each side by 0.14 uV in a period and cancels in the differential output. These figures are from `tclsh tests/bench/hand.test` on 5fee528.
+
 ## Not built yet
 
-The layout, and with it the extracted rows, and the pedestal, settle, droop and offset benches are not built yet. Each stands in signoff/pending.
+The layout, and with it every extracted row, is not built yet. Each row stands in signoff/pending.
