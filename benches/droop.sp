@@ -51,19 +51,21 @@ foreach end 1 -1
   linearize difference input plus minus
   let step = time[1] - time[0]
 
-  let cycle = normal
-  let vin = input[floor((cycle*period + period/4)/step + 0.5)]
-  let code = (plus[floor((cycle*period + 3*period/4)/step + 0.5)] gt vdd/2) - (minus[floor((cycle*period + 3*period/4)/step + 0.5)] gt vdd/2)
-  let output = difference[floor((cycle*period + read_at)/step + 0.5)]
-  echo "case = normal" >> droop.record
-  print vin code output >> droop.record
-
-  let cycle = delayed + 1
-  let vin = input[floor((cycle*period + period/4)/step + 0.5)]
-  let code = (plus[floor((cycle*period + 3*period/4)/step + 0.5)] gt vdd/2) - (minus[floor((cycle*period + 3*period/4)/step + 0.5)] gt vdd/2)
-  let output = difference[floor((cycle*period + read_at)/step + 0.5)]
-  echo "case = delayed" >> droop.record
-  print vin code output >> droop.record
+  set cases = ( normal delayed )
+  let cycles = vector(2)
+  let cycles[0] = normal
+  let cycles[1] = delayed + 1
+  let index = 1
+  while index le 2
+    let start = cycles[index - 1]*period
+    let transfer = floor((start + 3*period/4)/step + 0.5)
+    let vin = input[floor((start + period/4)/step + 0.5)]
+    let code = (plus[transfer] gt vdd/2) - (minus[transfer] gt vdd/2)
+    let output = difference[floor((start + read_at)/step + 0.5)]
+    echo "case = $cases[$&index]" >> droop.record
+    print vin code output >> droop.record
+    let index = index + 1
+  end
 end
 .endc
 .end
