@@ -38,7 +38,6 @@ xread sump sumn outp outn p1 vcms readout cf={cs_nominal}
 * both ends, each read once normally and once after the longer hold
 .control
 set numdgt=10
-let reference = $&reference
 print reference > droop.record
 foreach end 1 -1
   alterparam level = $end

@@ -33,7 +33,6 @@ xread sump sumn outp outn p1 vcms readout cf={cs_nominal}
 .control
 set numdgt=10
 run
-let reference = reference
 print reference > offset.record
 let difference = v(outp) - v(outn)
 let input = v(inp) - v(inn)

@@ -36,7 +36,6 @@ xread sump sumn outp outn p1 vcms readout cf={cs_nominal}
 
 .control
 set numdgt=10
-let reference = $&reference
 print reference > settle.record
 set cases = ( track long_track long_transfer )
 set track_scales = ( 1 10 1 )

@@ -10,7 +10,6 @@ proc ::droop::read_record {path} {
     ::record::read_record droop $path $cases
 }
 
-
 proc ::droop::figures {record} {
     variable cases
     set ends [::record::ends droop $record $cases]

@@ -10,7 +10,6 @@ proc ::settle::read_record {path} {
     ::record::read_record settle $path $cases
 }
 
-
 proc ::settle::figures {record} {
     variable cases
     set ends [::record::ends settle $record $cases]
