@@ -68,8 +68,9 @@ proc ::netlist::refswitch {reference} {
                 ".ends refswitch"]
 }
 
+# the dummy units around the array have both plates on vss
 proc ::netlist::caparray {cs} {
-    set lines [list ".subckt caparray islandp platep islandn platen"]
+    set lines [list ".subckt caparray islandp platep islandn platen vss"]
     foreach side {p n} {
         for {set unit 1} {$unit <= [dict get $cs units]} {incr unit} {
             lappend lines [mim X[string toupper $side]$unit island$side plate$side [dict get $cs side]]
@@ -79,10 +80,19 @@ proc ::netlist::caparray {cs} {
     return $lines
 }
 
-proc ::netlist::sampler {switches} {
-    variable ports
+# the bottom-plate switch to vcms on the early sampling phase and the
+# summing switch on the early transfer phase, both on one island
+proc ::netlist::islandswitch {switches} {
     set bottom [dict get $switches bottom_plate]
     set summing [dict get $switches summing]
+    return [list ".subckt islandswitch island common sum early transfer vss" \
+                [mos XB n island early common vss [dict get $bottom w] [dict get $bottom l]] \
+                [mos XS n island transfer sum vss [dict get $summing w] [dict get $summing l]] \
+                ".ends islandswitch"]
+}
+
+proc ::netlist::sampler {} {
+    variable ports
     return [list ".subckt sampler $ports" \
                 "XK1 p1 s1 s1b vdd vss clkbuf" \
                 "XK1E p1e s1e s1eb vdd vss clkbuf" \
@@ -95,11 +105,9 @@ proc ::netlist::sampler {switches} {
                 "XRNN platen vrefn s2p s2pb vdd vss refswitch" \
                 "XRPN platep vrefn s2n s2nb vdd vss refswitch" \
                 "XRNP platen vrefp s2n s2nb vdd vss refswitch" \
-                "XCS islandp platep islandn platen caparray" \
-                [mos XBP n islandp s1e vcms vss [dict get $bottom w] [dict get $bottom l]] \
-                [mos XBN n islandn s1e vcms vss [dict get $bottom w] [dict get $bottom l]] \
-                [mos XSP n islandp s2e sump vss [dict get $summing w] [dict get $summing l]] \
-                [mos XSN n islandn s2e sumn vss [dict get $summing w] [dict get $summing l]] \
+                "XCS islandp platep islandn platen vss caparray" \
+                "XWP islandp vcms sump s1e s2e vss islandswitch" \
+                "XWN islandn vcms sumn s1e s2e vss islandswitch" \
                 ".ends sampler"]
 }
 
@@ -113,7 +121,8 @@ proc ::netlist::text {sizes sizes_name} {
         [bootswitch $input [dict get $sizes bootstrap]] \
         [refswitch [dict get $switches reference]] \
         [caparray [dict get $sizes cs]] \
-        [sampler $switches]]
+        [islandswitch $switches] \
+        [sampler]]
     return [join [lmap block $blocks {join $block \n}] \n\n]
 }
 

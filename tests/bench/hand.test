@@ -60,7 +60,11 @@ set nominal [::offset::figures [::offset::read_record [bench offset offset $cell
 set gain [dict get $nominal gain]
 set cs [expr {$gain * $cs_nominal}]
 
-set wide [variant wide {^(XBP islandp s1e vcms vss \S+) w=4\.45 } {\1 w=4.895 }]
+# side p's island switches drawn out in the sampler, its bottom-plate switch
+# 10 % wider
+set wide [variant wide {^XWP islandp vcms sump s1e s2e vss islandswitch$} [join {
+    "XBP islandp s1e vcms vss sky130_fd_pr__nfet_01v8 w=4.895 l=0.15"
+    "XSP islandp s2e sump vss sky130_fd_pr__nfet_01v8 w=4.45 l=0.15"} \n]]
 set widened [::offset::figures [::offset::read_record [bench offset wide $wide]]]
 
 # the plate is held by the input switch as p1e falls, so an ideal source

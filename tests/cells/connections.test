@@ -62,7 +62,7 @@ test connections-1.3 {devices are flattened with hierarchical names} -body {
     }
     list [llength $devices] \
         [dict get $named XIP/XS pins] [dict get $named XIP/XS cell] \
-        [dict get $named XRNP/XP pins] [dict get $named XCS/XN2 pins] [dict get $named XSN kind]
+        [dict get $named XRNP/XP pins] [dict get $named XCS/XN2 pins] [dict get $named XWN/XS kind]
 } -result {62 {d inp g XIP/gate s platep b vss} bootswitch {d platen g s2nb s vrefp b vdd} {upper islandn lower platen} nfet}
 
 test connections-1.4 {continuations, upper case, spaced = and inline comments read the same} -body {
@@ -94,7 +94,9 @@ test connections-2.4 {side n units on the plate of side p} -body {
 } -match glob -result {side p: XCS/XN1, XCS/XN2, XCS/XN3, XCS/XN4 of caparray have capm on islandn and met3 on platep, unlike XCS/XP1 *side n: the met3 plate platep carries the nfet XIP/XS to inp*sides p and n share the net platep}
 
 test connections-2.5 {the vcms switch on the met3 plate} -body {
-    breaks_of [edited vcms_on_plate.spice {"XBP islandp " "XBP platep "}]
+    breaks_of [edited vcms_on_plate.spice [list "XWP islandp vcms sump s1e s2e vss islandswitch" [join {
+        "XBP platep s1e vcms vss sky130_fd_pr__nfet_01v8 w=4.45 l=0.15"
+        "XSP islandp s2e sump vss sky130_fd_pr__nfet_01v8 w=4.45 l=0.15"} \n]]]
 } -match glob -result {side p: the met3 plate platep carries the nfet XBP to vcms*side p: the capm plate islandp has no vcms switch}
 
 test connections-2.6 {one MIM unit reversed} -body {
@@ -136,7 +138,7 @@ test connections-3.3 {no subcircuit sampler} -body {
 } -returnCodes error -match glob -result {no subcircuit sampler in */renamed.spice}
 
 test connections-3.4 {an instance of an undefined subcircuit} -body {
-    ::connections::devices [edited undefined.spice {"platen caparray" "platen caparray2"}]
+    ::connections::devices [edited undefined.spice {"platen vss caparray" "platen vss caparray2"}]
 } -returnCodes error -match glob -result "XCS calls caparray2, which is not a subcircuit of the netlist (line [line_of XCS] of */undefined.spice)"
 
 test connections-3.5 {one net short of a subcircuit} -body {
@@ -144,17 +146,17 @@ test connections-3.5 {one net short of a subcircuit} -body {
 } -returnCodes error -match glob -result "XRPN has 5 nets, subcircuit refswitch takes 6 (line [line_of XRPN] of */short_instance.spice)"
 
 test connections-3.6 {one net short of a device} -body {
-    ::connections::devices [edited short_device.spice {"XBP islandp s1e vcms vss " "XBP islandp s1e vcms "}]
-} -returnCodes error -match glob -result "XBP has 3 nets, sky130_fd_pr__nfet_01v8 takes 4 (line [line_of XBP] of */short_device.spice)"
+    ::connections::devices [edited short_device.spice {"XB island early common vss " "XB island early common "}]
+} -returnCodes error -match glob -result "XB has 3 nets, sky130_fd_pr__nfet_01v8 takes 4 (line [line_of {XB island}] of */short_device.spice)"
 
 test connections-3.7 {an unknown device model} -body {
-    ::connections::devices [edited thick.spice {"XSP islandp s2e sump vss sky130_fd_pr__nfet_01v8" "XSP islandp s2e sump vss sky130_fd_pr__nfet_g5v0d10v5"}]
-} -returnCodes error -match glob -result "XSP is a sky130_fd_pr__nfet_g5v0d10v5, a device model the check does not know (line [line_of XSP] of */thick.spice)"
+    ::connections::devices [edited thick.spice {"XS island transfer sum vss sky130_fd_pr__nfet_01v8" "XS island transfer sum vss sky130_fd_pr__nfet_g5v0d10v5"}]
+} -returnCodes error -match glob -result "XS is a sky130_fd_pr__nfet_g5v0d10v5, a device model the check does not know (line [line_of {XS island}] of */thick.spice)"
 
 test connections-3.8 {a parameter without a value} -body {
-    set line [lindex [regexp -line -inline {^XSN .*$} [read_file $netlist]] 0]
+    set line [lindex [regexp -line -inline {^XS island .*$} [read_file $netlist]] 0]
     ::connections::devices [edited no_value.spice [list $line [regsub {=[^=\s]+$} $line =]]]
-} -returnCodes error -match glob -result "parameter l has no value (line [line_of XSN] of */no_value.spice)"
+} -returnCodes error -match glob -result "parameter l has no value (line [line_of {XS island}] of */no_value.spice)"
 
 test connections-3.9 {an element other than an X instance} -body {
     ::connections::devices [edited element.spice {".ends sampler" "C1 islandp vss 10f\n.ends sampler"}]

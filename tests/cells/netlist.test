@@ -76,7 +76,7 @@ test netlist-2.1 {every device is one of the kit's three, every other instance a
         }
     }
     list [lsort $own] $strangers
-} -result {{bootswitch caparray clkbuf refswitch sampler} {}}
+} -result {{bootswitch caparray clkbuf islandswitch refswitch sampler} {}}
 
 test netlist-2.2 {no element but subcircuit instances, and no m= anywhere} -body {
     set text [read_file $netlist]
