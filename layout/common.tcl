@@ -75,3 +75,68 @@ proc finish_cell {name} {
     gds write build/gds/$name.gds
     quit -noprompt
 }
+
+# sizes of the cell being drawn, from the file that make passes in SIZES
+proc read_sizes {} {
+    global env
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    lappend ::auto_path [file join $root sizer]
+    package require borsamp
+    set path [expr {[info exists env(SIZES)] ? $env(SIZES) : [file join $root design sizes.tcl]}]
+    return [::borsamp::read_sizes $path]
+}
+
+# a single-finger mosfet in its own tap ring, gate contact on one side only
+# and the ring strapped to metal1 on the opposite side. returns the ring's
+# box and the metal1 of each terminal: left and right diffusion, gate pad,
+# ring strap. the generator shifts the diffusion away from the gate contact,
+# by the offsets below (nfet and pfet), so the ring stays centred.
+set mos_offsets {
+    sky130_fd_pr__nfet_01v8 {shift 0.155 gap 0.16}
+    sky130_fd_pr__pfet_01v8 {shift 0.18 gap 0.205}
+}
+
+proc place_mos {device name centre w l gate_side} {
+    global mos_offsets
+    if {$gate_side eq "top"} {
+        set params [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagb 100]
+        set sense 1
+    } else {
+        set params [list w $w l $l nf 1 guard 1 topc 0 botc 1 viagt 100]
+        set sense -1
+    }
+    set ring [place_device $device $name $centre $params]
+    lassign $centre x y
+    lassign $ring rx1 ry1 rx2 ry2
+    set shift [dict get $mos_offsets $device shift]
+    set gap [dict get $mos_offsets $device gap]
+
+    # spans measured from the centre towards the gate contact
+    set diffusion [list [expr {-$w / 2.0 - $shift}] [expr {$w / 2.0 - $shift}]]
+    set pad [list [expr {$w / 2.0 - $shift + $gap}] [expr {$w / 2.0 - $shift + $gap + 0.23}]]
+    set half [expr {($ry2 - $ry1) / 2.0}]
+    set strap [list [expr {-$half - 0.115}] [expr {-$half + 0.115}]]
+
+    set half_l [expr {$l / 2.0}]
+    set result [dict create ring $ring]
+    foreach {key x1 x2 span} [list             left [expr {$x - $half_l - 0.26}] [expr {$x - $half_l - 0.03}] $diffusion             right [expr {$x + $half_l + 0.03}] [expr {$x + $half_l + 0.26}] $diffusion             gate [expr {$x - 0.145}] [expr {$x + 0.145}] $pad             strap [expr {$rx1 + 0.025}] [expr {$rx2 - 0.025}] $strap] {
+        set ya [expr {$y + $sense * [lindex $span 0]}]
+        set yb [expr {$y + $sense * [lindex $span 1]}]
+        dict set result $key [list $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]]
+    }
+    return $result
+}
+
+# one via1 cut box centred on a point, with both metals around it
+proc via1_at {point} {
+    lassign $point x y
+    paint_rect metal1 [list [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]]
+    paint_rect metal2 [list [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]]
+    paint_rect via1 [list [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]]
+}
+
+# a horizontal metal1 bar 0.3 um high across a diffusion strip at height y
+proc strip_bar {strip y x_end} {
+    lassign $strip x1 y1 x2 y2
+    paint_rect metal1 [list [expr {min($x1, $x_end)}] [expr {$y - 0.15}] [expr {max($x2, $x_end)}] [expr {$y + 0.15}]]
+}
