@@ -1,0 +1,282 @@
+import argparse
+import os
+import statistics
+import sys
+
+import klayout.db as kdb
+
+GRID = 0.005
+SLACK = 1e-6  # float rounding, um
+
+CAPM = (89, 44)
+CONDUCTORS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
+LABELS = {"met2": [(69, 20), (69, 5)], "met3": [(70, 20), (70, 5)], "met4": [(71, 20), (71, 5)]}
+
+
+class Unusable(Exception):
+    pass
+
+
+class Unit:
+    def __init__(self, box):
+        self.box = box
+        self.x = box.center().x
+        self.y = box.center().y
+        self.top = self.bottom = self.side = None
+        self.column = self.row = None
+
+    def where(self):
+        return f"column {self.column} row {self.row} ({self.x:.3f}, {self.y:.3f})"
+
+
+def read_layout(path, name):
+    if not os.path.isfile(path):
+        raise Unusable(f"no layout file {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise Unusable(f"cannot read {path}: {error}")
+    cell = layout.cell(name)
+    if cell is None:
+        raise Unusable(f"no cell {name} in {path}")
+    return layout, cell
+
+
+# labels are taken before flattening, so names given inside sub-cells are not
+# mistaken for the array's ports
+def read_labels(layout, cell):
+    labels = []
+    for metal, layers in LABELS.items():
+        for layer in layers:
+            index = layout.find_layer(*layer)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each(kdb.Shapes.STexts):
+                text = shape.dtext
+                labels.append((metal, text.string, kdb.DPoint(text.x, text.y)))
+    return labels
+
+
+# via3 over capm joins the top plate to met4, and via3 beside it joins the met3
+# bottom plate to met4. capm and met3 are never joined directly.
+def extract(layout, cell):
+    cell.flatten(True)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in CONDUCTORS.items()}
+    layers["capm"] = l2n.make_layer(layout.layer(*CAPM), "capm")
+    over = layers["via3"].inside(layers["capm"])
+    beside = layers["via3"].not_inside(layers["capm"])
+    l2n.register(over, "via3_top")
+    l2n.register(beside, "via3_bottom")
+
+    for metal in ("capm", "met2", "met3", "met4"):
+        l2n.connect(layers[metal])
+    l2n.connect(layers["capm"], over)
+    l2n.connect(over, layers["met4"])
+    l2n.connect(layers["met3"], beside)
+    l2n.connect(beside, layers["met4"])
+    l2n.connect(layers["met2"], layers["via2"])
+    l2n.connect(layers["via2"], layers["met3"])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def net_names(l2n, layers, labels):
+    names = {}
+    for metal, text, point in labels:
+        net = l2n.probe_net(layers[metal], point)
+        if net is not None:
+            names.setdefault(net.cluster_id, set()).add(text)
+    return names
+
+
+def name_of(net, names):
+    if net is None:
+        return "no net"
+    found = names.get(net.cluster_id)
+    return ",".join(sorted(found)) if found else "an unlabelled net"
+
+
+def find_units(layout, cell, l2n, layers, names):
+    capm = kdb.Region(cell.begin_shapes_rec(layout.layer(*CAPM))).merged()
+    units = []
+    for polygon in capm.each():
+        unit = Unit(polygon.bbox().to_dtype(layout.dbu))
+        centre = unit.box.center()
+        unit.top = name_of(l2n.probe_net(layers["capm"], centre), names)
+        unit.bottom = name_of(l2n.probe_net(layers["met3"], centre), names)
+        units.append(unit)
+    return units
+
+
+# sites along one axis: centres closer than join belong to one column (or
+# row). the pitch is the median spacing of neighbouring columns and the origin
+# the median offset of all units, so the grid is the one most units agree on
+# and a stray unit does not drag it along. a missing column leaves a gap of
+# two pitches and keeps its index.
+def fit_axis(values, join):
+    ordered = sorted(values)
+    lines = [[ordered[0]]]
+    for value in ordered[1:]:
+        if value - lines[-1][-1] > join:
+            lines.append([])
+        lines[-1].append(value)
+
+    centres = [statistics.median(line) for line in lines]
+    gaps = [after - before for before, after in zip(centres, centres[1:])]
+    step = statistics.median(gaps) if gaps else 1.0
+    places = [round((centre - centres[0]) / step) for centre in centres]
+    spans = [(b - a) / (j - i) for a, b, i, j in zip(centres, centres[1:], places, places[1:]) if j > i]
+    pitch = statistics.median(spans) if spans else 0.0
+    place = {value: places[k] for k, line in enumerate(lines) for value in line}
+    origin = statistics.median(value - pitch * place[value] for value in values)
+    return place, origin, pitch
+
+
+def check_size(units):
+    findings = []
+    for dimension, size in (("widths", lambda unit: unit.box.width()),
+                            ("heights", lambda unit: unit.box.height())):
+        least = min(units, key=size)
+        most = max(units, key=size)
+        if size(most) - size(least) > GRID + SLACK:
+            findings.append(f"size: unit {dimension} range from {size(least):.3f} um at {least.where()}"
+                            f" to {size(most):.3f} um at {most.where()}")
+    return findings
+
+
+def check_grid(units):
+    findings = []
+    join_x = min(unit.box.width() for unit in units) / 2
+    join_y = min(unit.box.height() for unit in units) / 2
+    place_x, origin_x, pitch_x = fit_axis([unit.x for unit in units], join_x)
+    place_y, origin_y, pitch_y = fit_axis([unit.y for unit in units], join_y)
+    for unit in units:
+        unit.column = place_x[unit.x] + 1
+        unit.row = place_y[unit.y] + 1
+
+    for unit in units:
+        for axis, value, site in (("x", unit.x, origin_x + pitch_x * (unit.column - 1)),
+                                  ("y", unit.y, origin_y + pitch_y * (unit.row - 1))):
+            if abs(value - site) > GRID + SLACK:
+                findings.append(f"grid: unit at {unit.where()} is {value - site:+.4f} um off its site in {axis}")
+    return findings, (pitch_x, pitch_y)
+
+
+def check_plates(units, sides, dummy):
+    findings = []
+    for unit in units:
+        if unit.top == dummy and unit.bottom == dummy:
+            unit.side = "dummy"
+        for side, (island, plate) in sides.items():
+            if (unit.top, unit.bottom) == (island, plate):
+                unit.side = side
+        if unit.side is None:
+            findings.append(f"plates: unit at {unit.where()} has its capm on {unit.top}"
+                            f" and its met3 on {unit.bottom}")
+    return findings
+
+
+def check_counts(units, sides):
+    findings = []
+    counts = {side: sum(unit.side == side for unit in units) for side in sides}
+    for side, count in counts.items():
+        if count == 0:
+            findings.append(f"count: side {side} has no units")
+    (first, first_count), (second, second_count) = counts.items()
+    if first_count != second_count:
+        findings.append(f"count: side {first} has {first_count} units, side {second} {second_count}")
+    return findings
+
+
+def centroid(units, side):
+    members = [unit for unit in units if unit.side == side]
+    if not members:
+        return None
+    return (statistics.fmean(unit.x for unit in members), statistics.fmean(unit.y for unit in members))
+
+
+def check_centroids(units, sides):
+    first, second = (centroid(units, side) for side in sides)
+    if first is None or second is None:
+        return []
+    findings = []
+    for axis, a, b in zip("xy", first, second):
+        if abs(a - b) > GRID + SLACK:
+            findings.append(f"offset: the centroids of the two sides are {abs(a - b):.4f} um apart in {axis}")
+    return findings
+
+
+def check_neighbours(units):
+    findings = []
+    taken = {(unit.column, unit.row) for unit in units}
+    for unit in units:
+        if unit.side in (None, "dummy"):
+            continue
+        missing = [f"column {column} row {row}"
+                   for row in (unit.row + 1, unit.row, unit.row - 1)
+                   for column in (unit.column - 1, unit.column, unit.column + 1)
+                   if (column, row) not in taken]
+        if missing:
+            findings.append(f"neighbours: unit at {unit.where()} has no unit at {', '.join(missing)}")
+    return findings
+
+
+def report(units, sides, pitches):
+    print(f"units: {len(units)}, of which {sum(unit.side == 'dummy' for unit in units)} dummy")
+    print(f"pitch: {pitches[0]:.4f} um in x, {pitches[1]:.4f} um in y")
+    for side in sides:
+        count = sum(unit.side == side for unit in units)
+        middle = centroid(units, side)
+        place = f"({middle[0]:.4f}, {middle[1]:.4f}) um" if middle else "none"
+        print(f"side {side}: {count} units, centroid {place}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="common-centroid check of a MIM capacitor array")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("--p-side", default="islandp,platep", help="capm net and met3 net of side p")
+    parser.add_argument("--n-side", default="islandn,platen", help="capm net and met3 net of side n")
+    parser.add_argument("--dummy", default="vss", help="net of both plates of a dummy")
+    options = parser.parse_args()
+    sides = {}
+    for option in (options.p_side, options.n_side):
+        nets = option.split(",")
+        if len(nets) != 2 or "" in nets:
+            parser.error(f"a side is two nets, capm and met3, not '{option}'")
+        sides["/".join(nets)] = tuple(nets)
+    if len(sides) != 2:
+        parser.error("the two sides must have different nets")
+
+    try:
+        layout, cell = read_layout(options.gds, options.cell)
+        labels = read_labels(layout, cell)
+        l2n, layers = extract(layout, cell)
+        names = net_names(l2n, layers, labels)
+        units = find_units(layout, cell, l2n, layers, names)
+        if not units:
+            raise Unusable(f"no capm units in {options.cell}")
+        if not labels:
+            raise Unusable(f"no net labels on met2, met3 or met4 in {options.cell}")
+    except Unusable as error:
+        print(f"centroid: {error}", file=sys.stderr)
+        return 2
+
+    findings, pitches = check_grid(units)
+    findings += check_size(units)
+    findings += check_plates(units, sides, options.dummy)
+    findings += check_counts(units, sides)
+    findings += check_centroids(units, sides)
+    findings += check_neighbours(units)
+
+    report(units, sides, pitches)
+    for finding in findings:
+        print(finding)
+    print("centroid: FAIL" if findings else "centroid: pass")
+    return 1 if findings else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
