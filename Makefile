@@ -3,11 +3,11 @@ JOBS ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CORNERS = tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
-CELLS = nsampler
-CONFIGS = nsampler sampler
+CELLS = nsampler clkbuf bootswitch refswitch islandswitch caparray
+CONFIGS = nsampler subcells sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit cells layout signoff constants size example fft-long convergence test test-sizer check clean
+.PHONY: all kit cells layout centroid pictures signoff constants size example fft-long convergence test test-sizer check clean
 
 all: signoff
 
@@ -22,16 +22,28 @@ cells:
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl | kit
+build/gds/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl | kit
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	@test -s $@ || { echo "layout: magic wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
 
-signoff: layout cells
+signoff: layout cells centroid
 	@for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml -j $(JOBS) | tee build/signoff-$$config.txt; \
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
+	done
+
+# the common-centroid check of the sampling array
+centroid: build/gds/caparray.gds
+	@test -n "$(PYTHON_EXE)" || { echo "centroid: PYTHON_EXE is not set; it names a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) checks/centroid.py build/gds/caparray.gds caparray > build/centroid.txt; \
+	  status=$$?; cat build/centroid.txt; exit $$status
+
+# pictures of the layouts in doc/pictures, from the built GDS
+pictures: layout
+	@for cell in $(CELLS); do \
+	  $(PYTHON_EXE) doc/pictures/layout_png.py build/gds/$$cell.gds $$cell doc/pictures/$$cell.png 600 || exit 1; \
 	done
 
 # device constants per corner (generated, committed) and the sizes from them

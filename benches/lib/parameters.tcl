@@ -26,7 +26,8 @@ proc ::parameters::text {sizes sizes_name} {
     lappend lines [format ".param period=%.6g nonoverlap=%.6g bottom_plate_delay=%.6g" $period $nonoverlap $delay]
     lappend lines [format ".param vcm=%g vrefp=%g vrefn=%g swing=%g vcms=%g" [dict get $spec vcm] \
                        [dict get $spec vrefp] [dict get $spec vrefn] [dict get $spec swing] [dict get $sizes vcms]]
-    lappend lines [format ".param cs_nominal=%.4g" [dict get $sizes cs nominal]]
+    lappend lines [format ".param cs_nominal=%.4g cs_units=%d cs_side=%g" [dict get $sizes cs nominal] \
+                       [dict get $sizes cs units] [dict get $sizes cs side]]
     return [join $lines \n]
 }
 
