@@ -33,7 +33,8 @@ With p2dp asserted, side p is driven to vrefp and side n to vrefn. With p2dn ass
 | clkbuf | 5 | two inverters: the first makes the complement (outb), the second the buffered phase (out) |
 | bootswitch | 2 | the input switch and its bootstrap circuit |
 | refswitch | 4 | nfet and pfet in parallel between the plate and one reference |
-| caparray | 1 | the MIM units of both sides |
+| caparray | 1 | the MIM units of both sides and the dummy units around them, whose plates are on vss |
+| islandswitch | 2 | the bottom-plate switch to vcms (p1e) and the summing switch (p2e) of one island |
 
 Every phase input goes through its own clkbuf, so each switch gate sees a drawn driver. The buffer's second stage is the 2 um nfet that the sizer's bottom-plate turn-off time assumes.
 
@@ -161,6 +162,54 @@ The transfer figure is the proof of the reference gates: with the transfer windo
 
 Test hand-1.1 widens one bottom-plate switch by 10 % in a copy of the cell and finds the offset moved by 0.139 mV, against 0.141 mV for the step that the extra 0.445 um of width alone gives an island of Cs (a second ngspice run). Test hand-2.6 compares the droop with a 1 GOhm leak planted on islandp in a copy of the cell (48.4 and 53.7 uV at the two ends) with the leak's current at the island's mean voltage over the longer hold (48.5 and 53.9 uV). The island floats with its plate at 0.48 to 0.53 V there, because the input switch's charge pulls both down once it opens, so test hand-2.3, which assumed vcms, finds the bench at 0.75 of its hand value and is a listed miss. The island's real leakage, from an operating point of its two off switches at ss_hot and ff_hot, is the 1.42 pA of ngspice's junction gmin, the same on both sides (tests hand-2.1 and hand-2.2). It would droop each side by 0.14 uV in a period and cancels in the differential output. These figures are from `tclsh tests/bench/hand.test` on 5fee528.
 
+## Layout of the sub-cells
+
+Each sub-cell is a Magic Tcl script under layout/ that reads design/sizes.tcl and writes build/gds/CELL.gds (`make layout`), so a changed specification redraws every cell with no edit. The devices come from the kit's generators, and each MOS device sits in its own tap ring: a p-tap tied to vss around an nfet, an n-tap tied to its well's net around a pfet. Every port of the cell's .subckt is labelled on metal in the top cell. The islandswitch subcircuit holds the bottom-plate and summing switches of one side, so that the layout and the netlist have the same sub-cells. The refswitch cell is one transmission gate, as in the netlist, and the sampler will place two of them on each side.
+
+| cell | in the sampler | devices | width × height, um | area, um² | wiring, fF |
+|---|---|---|---|---|---|
+| clkbuf | 5 | 2 nfets, 2 pfets | 8.40 × 13.37 | 112.31 | 11.31 |
+| bootswitch | 2 | 7 nfets, 4 pfets, 1 MIM | 15.30 × 18.19 | 278.31 | 39.46 |
+| refswitch | 4 | 1 nfet, 1 pfet | 4.25 × 24.32 | 103.36 | 16.77 |
+| islandswitch | 2 | 2 nfets | 6.40 × 7.31 | 46.78 | 4.74 |
+| caparray | 1 | 8 MIM units and 16 dummy units | 112.00 × 84.36 | 9448.32 | 369.24 |
+
+Areas and wiring are the figures of `signoff run signoff/subcells.toml` on 4f7c9a0, and the sub-cells add up to 11 084 um² before the top-level wiring and the guard ring. Pictures of each cell, made from the GDS by doc/pictures/layout_png.py (`make pictures`), are in doc/pictures/.
+
+In clkbuf the nfets sit in a row on the vss rail and the pfets in a row under the vdd rail, and the gates are joined across the gap between the rows. The bootswitch places its six nfets in a row on the vss rail and its pfets in a row above them, with the capacitor over the pfet row. The tie, pass and precharge pfets share one n-well tied to top, and the lift pfet has a vdd well of its own 2.7 um away. The input switch's in and out leave on opposite sides, apart from the boot node. In the pex netlist net top carries 17.19 fF and net gate 3.71 fF, of which 10.8 fF is the capacitor's own plate-to-plate and plate-to-substrate term (the generator's capacitor extracted alone) and about 2.2 fF the top well (its 18.46 um² at Magic's 120 aF/um²). That leaves about 5.4 fF of drawn wiring on the boot node against the sizer's allowance of 5 fF (sizer/clock.tcl). The sizer does not count the well or the capacitor's own parasitic yet.
+
+## Capacitor array
+
+The caparray holds the 4 units of each side as cap_mim_m3_1 units of 15.53 um in two rows of four, P N N P over N P P N, in a ring of 16 dummy units whose plates are both tied to vss. The 24 sites lie on a pitch of 18.63 um in x and 22.81 um in y. The upper two rows are mirrored left to right, so the array is point-symmetric about its centre and each side's wiring is the other's turned by 180°. Each unit's capm plate (the island) is wired on met4 and its met3 plate on met3, side by side in the channels between the rows and never stacked. Side p leaves on the right through the lower channel, side n on the left through the upper one. The script stops with an error for an odd unit count, which this pattern cannot place.
+
+![caparray](pictures/caparray.png)
+
+checks/centroid.py, the project's own check of the array, reads the built GDS with KLayout (`make centroid`, run before `make signoff`). It finds each unit by its capm shape and its two nets by the connectivity of via3 over the capm to met4 and of met3 through via3 beside the capm or via2 to the port labels. It passes only if all units have one size, lie on one regular grid within one grid step (0.005 um), have the plates of one side (or both on vss for a dummy), are as many on each side, give centroids that agree within one grid step, and have a unit at each of the eight neighbouring sites of every active unit. On the built array it reports both centroids at (46.575, 34.215) um. Its 44 tests in tests/checks/centroid.test draw small arrays from the text fixtures in tests/cases/centroid/ with tests/checks/array_case.py: one that passes and one failing case for each defect, cases one grid step inside and just past each bound, and unreadable inputs, which exit 2. Two limits of the check are known. Labels are matched by name, so a separate piece of metal with the right label counts as that net, and a capm that is not a rectangle is measured by its bounding box.
+
+## Sign-off of the sub-cells
+
+signoff/subcells.toml lists the five sub-cells, each with its layout and cells/sampler.spice as schematic, so that `make signoff` runs DRC (Magic and KLayout), LVS and extraction on each of them alone. Its rows are the project's own and judge the extracted caparray on the array bench (benches/array.sp). The bench drives each met3 plate in turn with 1 V of ac at 1 MHz while every other port is held at ac ground, reads each side's Cs from the current into its island, and compares it with one kit unit as drawn, driven in the same run. It prints cs_p_ff, cs_n_ff, reference_ff (the units at the run's corner), cs_error_pct (the larger side) and side_mismatch_pct.
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cs_error_pct | 1 % max | 4.607 | 4.083 | 5.240 |
+| side_mismatch_pct | 0.1 % max | 0 | 0 | 0 |
+| cs_p_ff and cs_n_ff | | 2057.52 | 2310.37 | 1820.02 |
+| reference_ff | | 1966.90 | 2219.75 | 1729.39 |
+
+At tt the sizer's Cs is 1967 fF, and the extracted array gives 2057.52 fF on each side. The difference is 90.62 fF at every corner, and it is all a parasitic capacitor between each island and its own plate in the pex netlist. Magic's extraction counts 84 aF/um² from the met4 over each capm plate to the met3 under it, but the capm plate lies between them and shields that path. One generator unit extracted alone gives 21.98 fF between its plates for that reason, and the four units give 87.93 fF of the 90.62 fF. The rest, 2.69 fF, is the island's met4 crossing its own plate. Less the per-unit count, the array gives 1969.59 fF against 1966.90 fF, 0.14 % over. The row stays open as a tool row of signoff/pending, and test array-4.1 makes that comparison on every run of the tests (it rebuilds the one-unit extraction with Magic and reads the array from `signoff extract`). Note that the extracted sampler of the next layout step will carry the same 90.62 fF on each side, so its gain Cs/Cf is 4.6 % high in every bench. The benches divide by the gain that they measure, so no row moves with it.
+
+The parasitics of each port in the pex netlist are given below, in fF. The two sides are equal, as the point symmetry makes them. The caparray has no substrate tap of its own, so its substrate is a separate node there, which the guard ring of the sampler will tie to vss.
+
+| port | substrate | vss (dummies) | other side's plate | other side's island | own island or plate |
+|---|---|---|---|---|---|
+| platep, platen | 22.12 | 4.65 | 8.30 | 1.62 | 90.62 |
+| islandp, islandn | 6.32 | 3.28 | 1.62 | 3.48 | 90.62 |
+
+A hand estimate of a plate to ground, from the met3 area and perimeter of its four units (1108 um² and 266 um) and Magic's coefficients of 12.37 aF/um² and 40.99 aF/um, is 24.6 fF, against 26.77 fF extracted to the substrate and the dummies together.
+
+Tests array-1.1 to array-3.2 run the deck at tt on ideal capacitors given as a stand-in caparray, with loads and cross-couplings that the figures must not count. They find each side's Cs and the reference within 0.0001 fF of the hand values, the same error with either side the larger, 1.010 % and 0.119 % just past the rows' limits and 0.990 % and 0.091 % just inside, and a failed run for a missing caparray and for one without its vss port.
+
 ## Not built yet
 
-The layout, and with it every extracted row, is not built yet. Each row stands in signoff/pending.
+The top assembly of the sampler, its guard ring and with them every extracted row of the sampler are not built yet. Each row stands in signoff/pending.
