@@ -14,6 +14,7 @@ set sizes {
     }
     floating {dv 0.1313 charge 4.991e-15 node 1.901e-14 corner ff_hot where {input 0.5 V}}
     bootstrap {side 10.14 cb 1.85e-13 needed 1.849e-13 corner ff_hot share 0.9001 drive_corner ff_hot devices {bottom 2.10 precharge 1.05 pass 1.05 tie 0.42 guard 1.05 discharge 1.05 ground 1.05 follow 1.05 lift 0.42}}
+    wiring {boot 5e-15 floating 0 source allowance}
     buffer {first {n 1.00 p 2.50} last {n 2.00 p 5.00}}
     turn_off {time 1.085e-10 delay 7e-10 corner ff_hot}
     clocks {

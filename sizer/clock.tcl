@@ -90,12 +90,15 @@ proc ::borsamp::boot_widths {w} {
 
 # the node that the bootstrap capacitor shares its charge with: the gates and
 # junctions that the drawn cell puts on it, every junction at zero bias, and
-# a wiring allowance until the layout is extracted
-proc ::borsamp::boot_node {constants w} {
+# the wiring, an allowance until the layout is extracted
+proc ::borsamp::boot_node {constants w {wiring ""}} {
     variable switch_length
     variable boot_cell
     variable boot_wiring
-    set node [expr {[gate_load [device_constants $constants n $switch_length] $w $switch_length] + $boot_wiring}]
+    if {$wiring eq ""} {
+        set wiring $boot_wiring
+    }
+    set node [expr {[gate_load [device_constants $constants n $switch_length] $w $switch_length] + $wiring}]
     dict for {name width} [boot_widths $w] {
         set type [dict get $boot_cell $name type]
         set device [device_constants $constants $type $switch_length]
@@ -126,7 +129,7 @@ proc ::borsamp::clock_buffer {} {
 # the least capacitor that keeps boot_share of vdd across gate and source at
 # every corner, drawn as one square mim within the kit's sides. input is the
 # input switch as sized, with w, needed and least.
-proc ::borsamp::bootstrap_capacitor {corners input} {
+proc ::borsamp::bootstrap_capacitor {corners input {wiring ""}} {
     variable boot_share
     variable cs_grid
     variable mim_min_side
@@ -134,7 +137,7 @@ proc ::borsamp::bootstrap_capacitor {corners input} {
     set w [dict get $input w]
     set needs {}
     dict for {name constants} $corners {
-        set node [boot_node $constants $w]
+        set node [boot_node $constants $w $wiring]
         set cb [expr {$boot_share / (1.0 - $boot_share) * $node}]
         dict with constants mim {}
         lappend needs [dict create corner $name cb $cb side [expr {sqrt($cb / $ca) - $dw}]]
@@ -148,7 +151,7 @@ proc ::borsamp::bootstrap_capacitor {corners input} {
     set drives {}
     dict for {name constants} $corners {
         set cb [mim_value $constants $side $side]
-        set node [boot_node $constants $w]
+        set node [boot_node $constants $w $wiring]
         lappend drives [dict create corner $name cb $cb share [expr {$cb / ($cb + $node)}]]
     }
     set weakest [least $drives share]

@@ -23,7 +23,13 @@ proc ::borsamp::read_all_constants {root} {
     return $corners
 }
 
-proc ::borsamp::size {spec corners settling_error} {
+# wiring is the extracted layout's, a dict of boot and floating in F, or
+# empty for the allowances
+proc ::borsamp::size {spec corners settling_error {wiring {}}} {
+    variable boot_wiring
+    if {$wiring eq ""} {
+        set wiring [dict create boot $boot_wiring floating 0.0 source allowance]
+    }
     set temps [dict map {name constants} $corners {dict get $constants temp}]
     set mims [dict map {name constants} $corners {dict get $constants mim}]
     set cs [size_capacitor $spec $temps $mims]
@@ -48,11 +54,12 @@ proc ::borsamp::size {spec corners settling_error} {
     if {abs([dict get $turn_off delay] - $delay) >= 1e-12} {
         error "clock: the bottom-plate delay did not settle in 10 rounds at fs [dict get $spec fs] Hz"
     }
-    set floating [check_floating [floating_step $spec $corners $vcms $switches]]
-    set bootstrap [bootstrap_capacitor $corners [dict get $switches input]]
+    set floating [check_floating [floating_step $spec $corners $vcms $switches [dict get $wiring floating]]]
+    set bootstrap [bootstrap_capacitor $corners [dict get $switches input] [dict get $wiring boot]]
     return [dict create spec $spec cs $cs vcms $vcms ratio $ratio budget $budget \
                 switches $switches floating $floating turn_off $turn_off \
-                clocks [clock_table $spec $delay] bootstrap $bootstrap buffer [clock_buffer]]
+                clocks [clock_table $spec $delay] bootstrap $bootstrap buffer [clock_buffer] \
+                wiring $wiring]
 }
 
 proc ::borsamp::format_sizes {sizes spec_name} {
@@ -89,6 +96,8 @@ proc ::borsamp::format_sizes {sizes spec_name} {
                        [dict get $bootstrap side] [dict get $bootstrap cb] [dict get $bootstrap needed] \
                        [dict get $bootstrap corner] [dict get $bootstrap share] [dict get $bootstrap drive_corner] \
                        [dict get $bootstrap devices]]
+    lappend lines [format "    wiring \{boot %.4g floating %.4g source %s\}" \
+                       [dict get $wiring boot] [dict get $wiring floating] [dict get $wiring source]]
     lappend lines "    buffer \{$buffer\}"
     lappend lines [format "    turn_off \{time %.4g delay %.4g corner %s\}" [dict get $turn_off time] \
                        [dict get $turn_off delay] [dict get $turn_off corner]]
@@ -136,6 +145,9 @@ proc ::borsamp::summary {sizes} {
     lappend lines [format "delay        %.1f ns between the early and late falling edges: %.2f ns turn-off at %s and %.1f ns for skew" \
                        [expr {[dict get $turn_off delay] * 1e9}] [expr {[dict get $turn_off time] * 1e9}] \
                        [dict get $turn_off corner] [expr {$::borsamp::skew_margin * 1e9}]]
+    lappend lines [format "wiring       %.2f fF on the boot node, %.2f fF on each floating pair (%s)" \
+                       [expr {[dict get $wiring boot] * 1e15}] [expr {[dict get $wiring floating] * 1e15}] \
+                       [dict get $wiring source]]
     lappend lines "clocks       [join [lmap {phase edges} $clocks {format {%s %s-%s ns} $phase {*}$edges}] {, }]"
     return [join $lines \n]
 }
@@ -150,13 +162,19 @@ proc ::borsamp::read_sizes {path} {
     return $sizes
 }
 
-# writes the sizes file only after every step has passed
-proc ::borsamp::size_command {root spec_path out_path} {
+# writes the sizes file only after every step has passed. parasitics_path
+# names the extracted wiring of the layout drawn from these sizes, if any.
+proc ::borsamp::size_command {root spec_path out_path {parasitics_path ""}} {
     set spec [read_spec $spec_path]
     set corners [read_all_constants $root]
     variable limits_file
     set settling_uv [read_limit [file join $root $limits_file] settling_uv max]
-    set sizes [size $spec $corners [expr {$settling_uv * 1e-6}]]
+    set wiring {}
+    if {$parasitics_path ne ""} {
+        set wiring [read_parasitics $parasitics_path]
+        dict set wiring source [project_name $root $parasitics_path]
+    }
+    set sizes [size $spec $corners [expr {$settling_uv * 1e-6}] $wiring]
     write_generated $out_path [format_sizes $sizes $spec_path]
     return $sizes
 }

@@ -333,9 +333,9 @@ proc ::borsamp::channel_overdrive {device vgs vsb} {
 # half the input switch's channel charge lands on the two floating plates
 # when it opens after the bottom-plate switch. the charge takes the fitted
 # threshold, which lies under the model's, and the node capacitance counts
-# the junctions of every switch on either plate but not the plates' own
-# parasitics, so the step is overstated on both counts.
-proc ::borsamp::floating_step {spec corners vcms switches} {
+# the junctions of every switch on either plate and the plates' wiring, none
+# until the layout is extracted, so the step is overstated.
+proc ::borsamp::floating_step {spec corners vcms switches {wiring 0.0}} {
     variable switch_length
     variable boot_share
     dict with spec {}
@@ -353,7 +353,7 @@ proc ::borsamp::floating_step {spec corners vcms switches} {
             set charge [expr {$wi * $switch_length * [dict get $n cox] * [overdrive $n $vgs $vin]}]
             set node [expr {$wi * [junction $n $vin] + 2 * $wn * [junction $n $vin] \
                                 + 2 * $wp * [junction $p [expr {$vdd - $vin}]] \
-                                + ($wb + $ws) * [junction $n $vcms]}]
+                                + ($wb + $ws) * [junction $n $vcms] + $wiring}]
             lappend steps [dict create corner $name where "input $vin V" \
                                charge $charge node $node dv [expr {$charge / 2.0 / $node}]]
         }
