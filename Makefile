@@ -3,11 +3,12 @@ JOBS ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CORNERS = tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
-CELLS = nsampler clkbuf bootswitch refswitch islandswitch caparray
+SUBCELLS = clkbuf bootswitch refswitch islandswitch caparray
+CELLS = nsampler $(SUBCELLS) sampler
 CONFIGS = nsampler subcells sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit cells layout centroid pictures signoff constants size example fft-long convergence test test-sizer check clean
+.PHONY: all kit cells layout centroid guard-ring pictures parasitics signoff constants size example fft-long convergence test test-sizer check clean
 
 all: signoff
 
@@ -28,7 +29,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl | kit
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	@test -s $@ || { echo "layout: magic wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
 
-signoff: layout cells centroid
+build/gds/sampler.gds: $(SUBCELLS:%=build/gds/%.gds)
+
+signoff: layout cells centroid guard-ring
 	@for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml -j $(JOBS) | tee build/signoff-$$config.txt; \
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
@@ -39,6 +42,12 @@ centroid: build/gds/caparray.gds
 	@test -n "$(PYTHON_EXE)" || { echo "centroid: PYTHON_EXE is not set; it names a Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) checks/centroid.py build/gds/caparray.gds caparray > build/centroid.txt; \
 	  status=$$?; cat build/centroid.txt; exit $$status
+
+# the guard ring of the whole sampler
+guard-ring: build/gds/sampler.gds
+	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set; it names a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/sampler.gds sampler > build/guard_ring.txt; \
+	  status=$$?; cat build/guard_ring.txt; exit $$status
 
 # pictures of the layouts in doc/pictures, from the built GDS
 pictures: layout
@@ -52,8 +61,14 @@ constants: $(CORNERS:%=constants-%)
 constants-%: | kit
 	bin/borsamp constants $*
 
+# the sizes take the wiring of the extracted layout once design/parasitics.tcl
+# exists; make parasitics renews it from the layout drawn from the sizes
 size:
-	bin/borsamp size
+	bin/borsamp size design/spec.tcl design/sizes.tcl $(wildcard design/parasitics.tcl)
+
+parasitics: layout cells
+	signoff extract signoff/sampler.toml sampler
+	bin/borsamp parasitics build/extracted/sampler.spice design/parasitics.tcl
 
 example:
 	bin/borsamp example

@@ -233,7 +233,7 @@ port_label out  2 metal1 [list $left $low [expr {$left + 0.5}] [expr {$low + 1.0
 port_label clk  3 metal2 [list [expr {$right - 0.5}] [expr {$clk_y - 0.15}] $right [expr {$clk_y + 0.15}]]
 port_label clkb 4 metal2 [list [expr {$right - 0.5}] [expr {$clkb_y - 0.15}] $right [expr {$clkb_y + 0.15}]]
 port_label vdd  5 metal1 [list [expr {$right - 0.5}] [lindex $lift_strap 1] $right [lindex $lift_strap 3]]
-port_label vss  6 metal1 [list $left -0.6 [expr {$left + 0.5}] 0.115]
+port_label vss  6 metal1 [list $left -0.6 $right 0.115]
 
 # write
 finish_cell bootswitch

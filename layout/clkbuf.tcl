@@ -71,8 +71,8 @@ lassign [dict get $drain last] x1 y1 x2 y2
 port_label out  2 metal1 [list $x1 [expr {$mid - 0.25}] $x2 [expr {$mid + 0.25}]]
 lassign [dict get $drain first] x1 y1 x2 y2
 port_label outb 3 metal1 [list $x1 [expr {$mid + 0.3}] $x2 [expr {$mid + 0.8}]]
-port_label vdd  4 metal1 [list $left [expr {$p_top - 0.115}] [expr {$left + 0.5}] [expr {$p_top + 0.6}]]
-port_label vss  5 metal1 [list $left -0.6 [expr {$left + 0.5}] 0.115]
+port_label vdd  4 metal1 $vdd_rail
+port_label vss  5 metal1 $vss_rail
 
 # write
 finish_cell clkbuf

@@ -62,17 +62,28 @@ proc via_stack {corner top} {
     }
 }
 
+# the ports drawn so far, for the cell's pin file
+set ports {}
+
 proc port_label {name index layer rect} {
+    global ports
     set_box $rect
     paint $layer
     label $name c $layer
     port make $index
+    lappend ports [list $name $layer {*}[lmap value $rect {format %.3f $value}]]
 }
 
+# writes the GDS and, for the cells that place this one, its ports as
+# lines of name, layer and box in um
 proc finish_cell {name} {
+    global ports
     file mkdir build/gds
     select top cell
     gds write build/gds/$name.gds
+    set channel [open build/gds/$name.pins w]
+    puts $channel [join $ports \n]
+    close $channel
     quit -noprompt
 }
 

@@ -45,7 +45,7 @@ port_label common   2 metal1 [list $left [expr {$middle - 0.15}] [expr {$left + 
 port_label sum      3 metal1 [list [expr {$right - 0.5}] [expr {$middle - 0.15}] $right [expr {$middle + 0.15}]]
 port_label early    4 metal1 [list -0.145 [expr {$top - 0.5}] 0.145 $top]
 port_label transfer 5 metal1 [list [expr {$pitch - 0.145}] [expr {$top - 0.5}] [expr {$pitch + 0.145}] $top]
-port_label vss      6 metal1 [list $left -0.6 [expr {$left + 0.5}] 0.115]
+port_label vss      6 metal1 [list $left -0.6 $right 0.115]
 
 # write
 finish_cell islandswitch

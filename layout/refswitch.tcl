@@ -38,10 +38,10 @@ foreach {terminal x} [list left [expr {-$side}] right $side] {
 set edge [expr {-$side - 1.0}]
 lassign [dict get $pfet strap] x1 y1 x2 y2
 paint_rect metal1 [list $edge $y1 $x2 $y2]
-set vdd_bar [list $edge $y1 [expr {$edge + 0.5}] $y2]
+set vdd_bar [list $edge $y1 $x2 $y2]
 lassign [dict get $nfet strap] x1 y1 x2 y2
 paint_rect metal1 [list $edge $y1 $x2 $y2]
-set vss_bar [list $edge $y1 [expr {$edge + 0.5}] $y2]
+set vss_bar [list $edge $y1 $x2 $y2]
 
 # gates out at the top and bottom edges
 lassign [dict get $nfet gate] x1 y1 x2 y2
