@@ -101,24 +101,37 @@ foreach {name key} {XD right XBG left} {
     paint_rect metal1 [list $x1 [lindex [dict get $n $name strap] 1] $x2 $y2]
 }
 
-# neighbours joined across their rings: guard, bottom and the wide in
-foreach {a b height} {XG XD 0.8 XBG XF 0.8 XS XB 1.8} {
+# neighbours joined across their rings: guard, bottom and the wide in. the
+# in bar keeps under the switch's diffusion top, because a narrow switch
+# brings its gate contact down beside it
+set switch_top [lindex [dict get $n XS right] 3]
+set in_height [expr {min(1.8, $switch_top - $low)}]
+foreach {a b height} [list XG XD 0.8 XBG XF 0.8 XS XB $in_height] {
     paint_rect metal1 [list [lindex [dict get $n $a right] 0] $low [lindex [dict get $n $b left] 2] [expr {$low + $height}]]
 }
 
 # out to the left edge
 lassign [dict get $n XS left] x1 y1 x2 y2
-paint_rect metal1 [list $left $low $x2 [expr {$y2 - 0.175}]]
+paint_rect metal1 [list $left $low $x2 [expr {max($y2 - 0.175, $low + 0.3)}]]
 
-# in down to metal2 and along the rail to the right edge
+# in down to metal2 and along the rail to the right edge, two rows of cuts
+# where the bar is tall enough and one flat row where it is not
 set lane_top 0.3
 set in_x [expr {[lindex [dict get $n XS right] 0] + 0.5}]
+set rows [lsearch -all -inline -not [list \
+    [expr {$low + 0.18 + 0.16 <= $switch_top ? $low + 0.18 : ""}] \
+    [expr {$low + 0.63 + 0.16 <= $switch_top ? $low + 0.63 : ""}]] {}]
+set axis y
+if {[llength $rows] == 0} {
+    set rows [list [expr {$low + 0.13}]]
+    set axis x
+}
 for {set i 0} {$i < 4} {incr i} {
-    foreach y {0.18 0.63} {
-        via1 [expr {$in_x + 0.45 * $i}] [expr {$low + $y}]
+    foreach y $rows {
+        via1 [expr {$in_x + 0.45 * $i}] $y $axis
     }
 }
-paint_rect metal2 [list [expr {$in_x - 0.15}] -0.6 [expr {$in_x + 1.5}] [expr {$low + 0.79}]]
+paint_rect metal2 [list [expr {$in_x - 0.15}] -0.6 [expr {$in_x + 1.5}] [expr {[lindex $rows end] + 0.16}]]
 paint_rect metal2 [list [expr {$in_x - 0.15}] -0.6 $right $lane_top]
 
 # bottom: follower drain over metal2 to the stack, metal3 up to the plate
@@ -131,6 +144,10 @@ via_stack [list $riser_x $low] metal3
 paint_rect metal2 [list [expr {$stub - 0.16}] [expr {$low + 0.25}] $riser_x [expr {$low + 0.55}]]
 paint_rect metal3 [list [expr {$riser_x + 0.6}] [expr {$low - 0.1}] [expr {$riser_x + 1.2}] [expr {$cap_y + 0.5}]]
 
+# a small capacitor's plate ends short of the riser, so a strip along the
+# plate's lower edge meets it
+paint_rect metal3 [list [expr {$cap_x + 0.4}] $cap_y [expr {$riser_x + 1.2}] [expr {$cap_y + 0.5}]]
+
 # gate: follower, switch and tie gates on the follower's column
 set follower_pad [dict get $n XB gate]
 set tie_pad [dict get $p XT gate]
@@ -138,7 +155,12 @@ set switch_pad [dict get $n XS gate]
 set bx [dict get $at XB]
 paint_rect metal1 [list [expr {$bx - 0.15}] [lindex $follower_pad 1] [expr {$bx + 0.15}] \
                        [expr {max([lindex $tie_pad 3], [lindex $switch_pad 3])}]]
-paint_rect metal1 [list [lindex $switch_pad 0] [lindex $switch_pad 1] [expr {$bx + 0.15}] [lindex $switch_pad 3]]
+
+# a switch gate lower than the follower's rises to it first, so that the
+# run across keeps over the follower's diffusion
+set gate_y [expr {max([middle $switch_pad y], [middle $follower_pad y])}]
+paint_rect metal1 [list [lindex $switch_pad 0] [lindex $switch_pad 1] [lindex $switch_pad 2] [expr {$gate_y + 0.115}]]
+paint_rect metal1 [list [lindex $switch_pad 0] [expr {$gate_y - 0.115}] [expr {$bx + 0.15}] [expr {$gate_y + 0.115}]]
 
 # gate: guard drain up to the pass drain, left of both gate contacts
 set gx [expr {[dict get $at XG] - 0.7}]

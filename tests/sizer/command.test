@@ -5,8 +5,9 @@ file delete -force $folder
 file mkdir $folder
 set borsamp [file join $root bin borsamp]
 
+# as make size runs it, with the wiring of the extracted layout
 test command-1.1 {size prints Cs, vcms and each switch with the corner that set it} -body {
-    lassign [run_borsamp size design/spec.tcl [file join $folder sizes.tcl]] status output
+    lassign [run_borsamp size design/spec.tcl [file join $folder sizes.tcl] design/parasitics.tcl] status output
     list $status [regexp -line {^Cs .* side set by \w+$} $output] [regexp -line {^vcms +0\.\d\d V} $output] \
         {*}[lmap switch {input bottom_plate summing reference} {
             regexp -line "^$switch +W \[0-9.\]+.* L 0.15 um, worst \[0-9\]+ ohm at (tt|ss|ff)\\w*, " $output
@@ -14,7 +15,7 @@ test command-1.1 {size prints Cs, vcms and each switch with the corner that set 
 } -result {0 1 1 1 1 1 1 1}
 
 test command-1.2 {the same spec gives the same sizes file, equal to the committed one} -body {
-    run_borsamp size design/spec.tcl [file join $folder again.tcl]
+    run_borsamp size design/spec.tcl [file join $folder again.tcl] design/parasitics.tcl
     list [expr {[read_file [file join $folder sizes.tcl]] eq [read_file [file join $folder again.tcl]]}] \
         [expr {[read_file [file join $folder sizes.tcl]] eq [read_file [file join $root design sizes.tcl]]}]
 } -result {1 1}

@@ -90,4 +90,17 @@ test parasitics-3.3 {the sizes file names the wiring and its source} -body {
     list $status [regexp -line {^    wiring \{boot 7e-15 floating 3e-14 source \S+given.tcl\}$} [read_file [file join $folder sizes.tcl]]]
 } -result {0 1}
 
+test parasitics-4.1 {the committed wiring is what the layout drawn from the committed sizes gives} -body {
+    set status [catch {
+        exec make -s -C $root layout cells 2>@1
+        exec sh -c "cd [list $root] && signoff extract signoff/sampler.toml sampler" 2>@1
+    } message]
+    if {$status} {
+        error "build or extraction failed: $message"
+    }
+    set out [file join $folder fresh.tcl]
+    lassign [run_tclsh [file join $root bin borsamp] parasitics build/extracted/sampler.spice $out] status output
+    list $status [expr {[read_file $out] eq [read_file [file join $root design parasitics.tcl]]}]
+} -result {0 1}
+
 cleanupTests
