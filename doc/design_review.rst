@@ -113,8 +113,14 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - The fault keeps its entry, target row and design, and is listed as
        sampler:faults:phase_swap with its figure and analysis. The bootstrap
        capacitor is sized at its charge-sharing rule.
-     - Not built yet. Part 7 adds the fault entries to the sampler
-       configuration.
+     - The fault entries phase_swap, boot_capacitor and input_width of
+       signoff/sampler.toml, run by `signoff run signoff/sampler.toml` on the
+       extracted sampler. The phase swap moved the pedestal to 3.3 to 9.2 uV
+       over the seven corners against 200 uV, so it is not caught and stands
+       as sampler:faults:phase_swap. The bootstrap capacitor is 10.92 um, at
+       its charge-sharing rule with the extracted boot node, and a tenth of
+       it fails SFDR at every corner (16.5 to 38.5 dB). The figures are in
+       doc/sampler.md, Circuit faults.
    * - DR9
      - Cs sized at the nominal MIM density is 11 % small at the
        low-capacitance corner, and a noise source at the input in both
@@ -153,7 +159,10 @@ to 1.19 V at ff_hot over inputs from 0.5 to 1.3 V, which keeps the input
 switch conducting over the whole range, so the distortion comes from the
 input-dependent on-resistance while tracking. The 75 dB row still fails at
 three of the four corners, so the boot-capacitor fault is expected to be
-caught. That fault is built in part 7.
+caught. On the extracted sampler, with the capacitor at 10.92 um for the
+extracted boot node and the fault at a tenth of it (3.35 um), the row fails at
+every corner, at 16.5 to 38.5 dB (the boot_capacitor fault of
+`signoff run signoff/sampler.toml`).
 
 Second review
 -------------

@@ -11,7 +11,7 @@ On a fresh machine, these two commands do all set-up:
 | `make` | types out the sampler netlist, builds every layout and runs `signoff run` on each configuration |
 | `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
 
-Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the common-centroid check of the sampling array), `make pictures` (doc/pictures/CELL.png from the GDS), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler and its sub-cell layouts in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the common-centroid check of the sampling array), `make guard-ring` (the guard-ring check of the sampler), `make parasitics` (design/parasitics.tcl, the extracted wiring that `make size` takes), `make pictures` (doc/pictures/CELL.png from the GDS), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler and its sub-cell layouts in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
 
 ## Tools
 
@@ -20,7 +20,7 @@ Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the commo
 | `signoff` | sign-off: DRC (KLayout and Magic), LVS, extraction and the specification benches |
 | Magic | layout, with the kit's device generators and magicrc |
 | netgen, KLayout | called by `signoff` |
-| Python with the klayout module, named by `PYTHON_EXE` | the centroid check and the layout pictures |
+| Python with the klayout module, named by `PYTHON_EXE` | the centroid and guard-ring checks and the layout pictures |
 | ngspice | device constants and benches |
 | tclsh 8.6 with tcllib and tcltest | sizer, post scripts and tests |
 | GNU make, patch | build and fault patches |

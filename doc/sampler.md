@@ -43,7 +43,7 @@ The bootstrap cell is of the Abo and Gray kind. While p1 is low, the capacitor's
 | device | from, to | gate | width, um |
 |---|---|---|---|
 | XS, input switch | in, out | gate | 4.20 |
-| XC, bootstrap capacitor | top, bottom | | 10.14 square |
+| XC, bootstrap capacitor | top, bottom | | 10.92 square |
 | XB, bottom follower | bottom, in | gate | 2.10 |
 | XPC, precharge pfet | top, vdd | gate | 1.05 |
 | XPS, pass pfet | top, gate | pgate | 1.05 |
@@ -64,7 +64,7 @@ Every length is 0.15 um. The widths other than the input switch's are shares of 
 | input switch | 4.20/0.15 um | input_min_width |
 | bottom-plate and summing switches | 4.45/0.15 um | settling at ss_hot, vcms 0.70 V |
 | reference gates | nfet 3.81/0.15 um, pfet 14.94/0.15 um | settling at ss_cold, vrefp |
-| bootstrap capacitor | 10.14 um square, 185.0 fF at ff_hot | 90 % of VDD on the gate at ff_hot |
+| bootstrap capacitor | 10.92 um square, 214.4 fF at ff_hot | 90 % of VDD on the gate at ff_hot, with the extracted boot-node wiring (doc/sizer.md) |
 | clock buffer | nfet 1.00 and 2.00 um, pfet 2.50 and 5.00 um | the sizer's 2 um driver |
 | bottom-plate delay | 0.7 ns | turn-off at ff_hot and 0.5 ns of skew |
 
@@ -210,6 +210,56 @@ A hand estimate of a plate to ground, from the met3 area and perimeter of its fo
 
 Tests array-1.1 to array-3.2 run the deck at tt on ideal capacitors given as a stand-in caparray, with loads and cross-couplings that the figures must not count. They find each side's Cs and the reference within 0.0001 fF of the hand values, the same error with either side the larger, 1.010 % and 0.119 % just past the rows' limits and 0.990 % and 0.091 % just inside, and a failed run for a missing caparray and for one without its vss port.
 
+## Layout of the sampler
+
+layout/sampler.tcl reads the five sub-cells' GDS and pin files, places them as instances and writes build/gds/sampler.gds. The device cells of each sub-cell file are renamed after that sub-cell as it is read, because the generator names a device cell by its parameters and two files can carry cells of one name. Every position comes from the pin files and the cells' outlines, so the cell is redrawn from design/sizes.tcl with no edit.
+
+The array sits in the middle. The switches of side p stand in a column at its right edge, by that side's exits, and side n is the same column turned by 180° about the array's centre. In each column the islandswitch sits at the island exit, about 4 um of 0.3 um met4 from it, the two refswitches stand above it and the bootswitch beside them. The five clock buffers sit in a row under the array, and the phases run from a bus over them up a met2 trunk outside each column. The references, vcms and vdd come round the top of the array to a lane outside each trunk. sump and sumn leave on met3 between vss shields, and each crosses its own side's clock trunk once at right angles. The inputs and summing nodes are on the left and right edges, the references and vcms on the top, and the clocks and vss on the bottom.
+
+A 0.8 um ring of p+ tap with its contacts, li and met1 closes round the whole cell and carries the vss port. Each pfet sits in its own n-tap ring from the generator, tied to its well's net, inside its sub-cell. checks/guard_ring.py (`make guard-ring`, run before `make signoff`) reads the built GDS with KLayout and passes only if the outermost p+ tap is a closed ring of tap under p+ implant outside any n-well, with licon, li, mcon and met1, joined to a vss label, and if every MOS gate, capm and n-well of the cell lies inside it. On the built sampler it finds all 96 of them inside (52 gates, 26 capm, 18 n-wells). Its 51 tests in tests/checks/guard_ring.test draw small cells from the fixtures in tests/cases/guard_ring/ with tests/checks/ring_case.py: a cell that passes, a failing case for each defect (a gap, the ring on another net or on none, a gate, a capm or an n-well outside, an n+ or unimplanted ring), cases a grid step inside and past each edge, and unreadable inputs, which exit 2. The check matches the net by its label, so a short between vss and another net through the ring is left to LVS. A ring with an outside notch larger than its hole would be reported open, which fails safe.
+
+The cell is 197.56 × 110.23 um, 21 777 um², against the stretch row of 15 000 um², which it misses. The sub-cells take 11 084 um² of it. The corner above side p's column and the one below side n's are mostly empty, because the array's exits sit low on side p and high on side n.
+
+| net | wiring, fF |
+|---|---|
+| islandp, islandn | 108.41 (90.62 of it Magic's count under the units, see Sign-off of the sub-cells) |
+| platep, platen | 145.49 |
+| xip_top, xin_top | 18.76 |
+| xip_gate, xin_gate | 3.73 |
+| sump, sumn | 5.70, 5.54 |
+
+The figures are the sums of the capacitors on each net in the netlist of `signoff extract signoff/sampler.toml sampler` on the committed layout. The two sides are equal but for the summing nodes, whose trunk crossings differ (6 phase lines on side p, 2 on side n). The sizer takes the boot node's and the floating pairs' wiring from the same netlist (doc/sizer.md, Wiring from the layout), which moved the bootstrap capacitor from 10.14 to 10.92 um.
+
+![sampler](pictures/sampler.png)
+
+## Results after extraction
+
+`signoff run signoff/sampler.toml` judges every row on the netlist extracted from build/gds/sampler.gds. The figures below are from that run on the committed layout (reltol 1e-4, largest step 2 ns), next to the schematic figures of the run on 5fee528 above. The offset columns give the mean and 3 sigma of the 40 mismatch samples of each corner.
+
+| corner | sfdr_db, schematic | sfdr_db, extracted | pedestal_uv | settling_uv | transfer_settling_uv | droop_uv | offset mean, mV | offset 3 sigma, mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 108.88 | 110.26 | 0.471 | 0.084 | 0.614 | 0.096 | −0.0122 | 0.0191 |
+| tt_cold | 111.09 | 113.47 | 0.573 | 0.040 | 0.638 | 0.057 | −0.0114 | 0.0203 |
+| tt_hot | 107.25 | 107.95 | 0.494 | 0.309 | 0.842 | 0.291 | −0.0115 | 0.0172 |
+| ss_cold | 108.64 | 111.07 | 0.334 | 0.059 | 0.803 | 0.016 | −0.0086 | 0.0201 |
+| ss_hot | 104.91 | 106.12 | 0.466 | 0.073 | 1.040 | 0.040 | −0.0100 | 0.0167 |
+| ff_cold | 115.55 | 117.62 | 0.606 | 0.150 | 0.910 | 0.054 | −0.0172 | 0.0172 |
+| ff_hot | 111.20 | 111.59 | 0.633 | 2.738 | 1.323 | 0.615 | −0.0119 | 0.0191 |
+
+Every binding row is met at every corner after extraction, the SFDR by 31 dB at ss_hot, and the SFDR stretch row of 85 dB too. The extracted SFDR lies 0.4 to 2.4 dB above the schematic's of 5fee528, whose bootstrap capacitor was 10.14 um. The cause of the difference was not traced. The worst settling figure is again the reference run at ff_hot, where the gate drive sags over the long track window. The extracted Cs is 4.6 % over the drawn one (Magic's count under the units), and the benches divide by the gain they measure, so none of these figures moves with it.
+
+## Circuit faults
+
+Each fault is a [[fault]] entry of signoff/sampler.toml with a patch in tests/faults/ that says it is a deliberate test bug. The two on design/sizes.tcl are followed by `make cells layout`, so the row judges the extracted netlist of the redrawn cell. Both redrawn layouts are clean in DRC and LVS (`signoff run --only drc,lvs` on a patched copy with the bootswitch and sampler cells), which the faults check itself does not run. A first draw of the narrow input switch shorted its gate to the input, and the first small capacitor left its lower plate open, which caught both faults for the wrong reason. The bootswitch script now keeps the input bar under a narrow switch's gate contact and joins a small capacitor's plate to its riser.
+
+| fault | row | figure per corner (tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot) | verdict |
+|---|---|---|---|
+| early and late phases swapped | pedestal_uv, 200 uV max | 6.53, 9.19, 4.96, 7.38, 3.32, 5.28, 7.51 uV | not caught |
+| bootstrap capacitor a tenth (3.35 um) | sfdr_db, 75 dB min | 24.11, 20.59, 32.49, 22.42, 38.54, 16.49, 27.30 dB | caught at every corner |
+| input switch a tenth (0.42 um) | settling_uv, 50 uV max | 4.58, 0.39, 49.72, 31.80, 1248.67, 0.30, 1.21 uV | caught at ss_hot |
+
+The phase swap moves the pedestal from under 1 uV to 3.3 to 9.2 uV, far under its limit, as review finding DR8 expects. Once the input switch opens before the bottom-plate switch, its channel charge reaches the island, but the bootstrapped gate drive keeps that charge nearly linear in the input, so it leaves the fitted line almost unchanged. The fault keeps its entry and the design is left as it is. It stands as sampler:faults:phase_swap in signoff/pending with these figures, so the release stays held. The input-width fault is caught only at ss_hot, as the planning runs put it, and comes within 0.3 uV of the limit at tt_hot. By the sizer's charge-sharing rule with the extracted node (23.8 fF at ff_hot), a tenth of the bootstrap capacitor keeps about 0.47 of VDD across the gate, so the switch nearly opens at the top of the range, and the SFDR falls to 16 to 39 dB. The gate drive itself was not printed in that run.
+
 ## Not built yet
 
-The top assembly of the sampler, its guard ring and with them every extracted row of the sampler are not built yet. Each row stands in signoff/pending.
+The sampler's views (symbol, LEF, Verilog-A model and datasheet) and the modulator bench are not built yet. Each stands in signoff/pending.

@@ -42,7 +42,7 @@ The nfet's source is its lower terminal and the pfet's its higher. A source belo
 
 vcms is the highest level on a 10 mV grid, from vcm down, at which the bottom-plate and summing switches stay over the floor at every corner. The island must then stay above −0.2 V when it steps down by half the swing.
 
-Half the input switch's channel charge, W L Cox (0.9 VDD − Vth(Vin)), must not move the floating plates by more than 0.2 V. The node capacitance is the junctions of every switch on either plate. This bound keeps the fitted threshold, which lies 70 to 140 mV under the model's for the 0.15 um nfet, and leaves out the plates' own parasitics, so the step is overstated on both counts. A refusal names input_min_width when the input switch is at its least width, and settling_margin when its on-resistance sets it.
+Half the input switch's channel charge, W L Cox (0.9 VDD − Vth(Vin)), must not move the floating plates by more than 0.2 V. The node capacitance is the junctions of every switch on either plate. This bound keeps the fitted threshold, which lies 70 to 140 mV under the model's for the 0.15 um nfet, so the step is overstated. The node also carries the wiring of a plate and its island, which the sizer takes from the extracted layout (see Wiring from the layout) and leaves out for a specification that has none. A refusal names input_min_width when the input switch is at its least width, and settling_margin when its on-resistance sets it.
 
 ## Bottom-plate delay and clocks
 
@@ -50,8 +50,19 @@ The early phase's last buffer stage is an nfet of 2 um, as the clock buffer of t
 
 ## Bootstrap capacitor
 
-The capacitor shares its charge with what the bootstrap cell of cells/sampler.spice puts on the boot node, the capacitor's upper plate joined to the switch gate while the switch is on. That is the gate (channel and both overlaps) of the input switch, of the bottom-plate follower and of the three pfets in the upper plate's well, the junctions of the guard nfet's drain and of the two pfet diffusions that lie off the node, every junction at zero bias, and 5 fF of wiring until the layout is extracted. The cell's other devices are sized as a share of the input switch's width, never under the kit's least width, and the sizes file lists them. Test netlist-3.1 computes the node again from the generated netlist at every corner. It is the least square MIM that keeps 90 % of VDD across gate and source at every corner, never under the kit's 2 um side, and the gate drive at that size is reported with it. A capacitor past the 30 um side that the kit's generator draws is refused.
+The capacitor shares its charge with what the bootstrap cell of cells/sampler.spice puts on the boot node, the capacitor's upper plate joined to the switch gate while the switch is on. That is the gate (channel and both overlaps) of the input switch, of the bottom-plate follower and of the three pfets in the upper plate's well, the junctions of the guard nfet's drain and of the two pfet diffusions that lie off the node, every junction at zero bias, and the wiring of the node, 5 fF until the layout is extracted. The cell's other devices are sized as a share of the input switch's width, never under the kit's least width, and the sizes file lists them. Test netlist-3.1 computes the node again from the generated netlist at every corner. It is the least square MIM that keeps 90 % of VDD across gate and source at every corner, never under the kit's 2 um side, and the gate drive at that size is reported with it. A capacitor past the 30 um side that the kit's generator draws is refused.
 
+
+## Wiring from the layout
+
+`bin/borsamp parasitics` (`make parasitics`) reads the extracted sampler that `signoff extract signoff/sampler.toml sampler` writes and types out design/parasitics.tcl. The boot node's wiring is every capacitor from top or gate of a bootstrap cell to another net, less top to gate and top to bottom, because top to bottom is charged with the capacitor. The greater of the two cells is kept. A floating pair's wiring is every capacitor from a plate or its island to a net outside both sides' pairs, because the other side moves with it, and the lesser side is kept, since it gives the larger step. `make size` passes the file to `bin/borsamp size`, and the sizes file records the wiring it used and its source (allowance, or design/parasitics.tcl). Because the bootstrap capacitor's size changes the layout it is extracted from, the two are repeated until the size stays. Test parasitics-4.1 extracts the layout drawn from the committed sizes and fails when it no longer gives the committed file.
+
+| wiring | allowance | extracted | effect |
+|---|---|---|---|
+| boot node | 5 fF | 8.25 fF (xin) | bootstrap capacitor 10.14 to 10.92 um square, 214.4 fF at ff_hot |
+| floating pair | none | 57.59 fF (side p) | floating-node step 0.131 to 0.033 V at ff_hot, input 0.5 V |
+
+The extracted figures are from `make parasitics` on the layout drawn from the committed sizes. Two rounds were needed: the first gave 8.17 fF and 10.90 um, the second 8.25 fF and 10.92 um, and a third gave the same. Note that Magic counts part of the bootstrap capacitor's own field (met4 over its top plate to the met3 under it) as wiring from top to bottom, which is left out here, and its top plate to the substrate, which is kept.
 ## Pedestal and alternatives
 
 The pedestal of an nfet opening onto Cs is the half channel charge W L Cox (VH − Vth − Vin)/(2 Cs), with Vth the model's threshold at the corner and at the input's source-bulk voltage, and the overlap feedthrough Cov W (VH − VL)/(Cs + Cov W). The fitted pair gives the on-resistance only. A level at which the fitted overdrive meets the floor but the model's threshold is not reached is refused. The time constant is the on-resistance times Cs and the switch's junction at the held node, and the figure of merit is the time constant times the pedestal.
@@ -83,8 +94,8 @@ The plain range is 0 to 0.699 V, set at ss_cold. Over that range the pfet of the
 | bottom-plate switch | 4.45/0.15 um, 646 ohm | ss_hot at vcms |
 | summing-side switch | 4.45/0.15 um, 646 ohm | ss_hot at vcms |
 | reference gate | nfet 3.81/0.15 um, pfet 14.94/0.15 um, 646 ohm | ss_cold at vrefp, where only the pfet conducts (overdrive 0.307 V) |
-| floating-node step | 0.131 V | ff_hot, input 0.5 V |
-| bootstrap capacitor | 10.14 um square, 185.0 fF | 90.0 % of VDD on the gate at ff_hot |
+| floating-node step | 0.033 V | ff_hot, input 0.5 V, with the extracted wiring |
+| bootstrap capacitor | 10.92 um square, 214.4 fF | 90.0 % of VDD on the gate at ff_hot, with the extracted wiring |
 | bottom-plate delay | 0.7 ns | 0.11 ns turn-off at ff_hot and 0.5 ns of skew |
 | clocks | p1 0 to 95 ns, p1e 0 to 94.3 ns, p2d 100 to 195 ns, p2e 100 to 194.3 ns | |
 
