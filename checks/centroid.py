@@ -1,20 +1,16 @@
 import argparse
-import os
 import statistics
 import sys
 
 import klayout.db as kdb
 
+from layout_nets import Unusable, extract, net_names, read_labels, read_layout
+
 GRID = 0.005
 SLACK = 1e-6  # float rounding, um
 
 CAPM = (89, 44)
-CONDUCTORS = {"met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20)}
 LABELS = {"met2": [(69, 20), (69, 5)], "met3": [(70, 20), (70, 5)], "met4": [(71, 20), (71, 5)]}
-
-
-class Unusable(Exception):
-    pass
 
 
 class Unit:
@@ -27,68 +23,6 @@ class Unit:
 
     def where(self):
         return f"column {self.column} row {self.row} ({self.x:.3f}, {self.y:.3f})"
-
-
-def read_layout(path, name):
-    if not os.path.isfile(path):
-        raise Unusable(f"no layout file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unusable(f"cannot read {path}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Unusable(f"no cell {name} in {path}")
-    return layout, cell
-
-
-# labels are taken before flattening, so names given inside sub-cells are not
-# mistaken for the array's ports
-def read_labels(layout, cell):
-    labels = []
-    for metal, layers in LABELS.items():
-        for layer in layers:
-            index = layout.find_layer(*layer)
-            if index is None:
-                continue
-            for shape in cell.shapes(index).each(kdb.Shapes.STexts):
-                text = shape.dtext
-                labels.append((metal, text.string, kdb.DPoint(text.x, text.y)))
-    return labels
-
-
-# via3 over capm joins the top plate to met4, and via3 beside it joins the met3
-# bottom plate to met4. capm and met3 are never joined directly.
-def extract(layout, cell):
-    cell.flatten(True)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in CONDUCTORS.items()}
-    layers["capm"] = l2n.make_layer(layout.layer(*CAPM), "capm")
-    over = layers["via3"].inside(layers["capm"])
-    beside = layers["via3"].not_inside(layers["capm"])
-    l2n.register(over, "via3_top")
-    l2n.register(beside, "via3_bottom")
-
-    for metal in ("capm", "met2", "met3", "met4"):
-        l2n.connect(layers[metal])
-    l2n.connect(layers["capm"], over)
-    l2n.connect(over, layers["met4"])
-    l2n.connect(layers["met3"], beside)
-    l2n.connect(beside, layers["met4"])
-    l2n.connect(layers["met2"], layers["via2"])
-    l2n.connect(layers["via2"], layers["met3"])
-    l2n.extract_netlist()
-    return l2n, layers
-
-
-def net_names(l2n, layers, labels):
-    names = {}
-    for metal, text, point in labels:
-        net = l2n.probe_net(layers[metal], point)
-        if net is not None:
-            names.setdefault(net.cluster_id, set()).add(text)
-    return names
 
 
 def name_of(net, names):
@@ -252,7 +186,7 @@ def main():
 
     try:
         layout, cell = read_layout(options.gds, options.cell)
-        labels = read_labels(layout, cell)
+        labels = read_labels(layout, cell, LABELS)
         l2n, layers = extract(layout, cell)
         names = net_names(l2n, layers, labels)
         units = find_units(layout, cell, l2n, layers, names)

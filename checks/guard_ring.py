@@ -1,76 +1,16 @@
 import argparse
-import os
 import sys
 
 import klayout.db as kdb
 
+from layout_nets import Unusable, extract, net_names, read_labels, read_layout
+
 GEOMETRY = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
             "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "capm": (89, 44), "nsdm": (93, 44),
             "psdm": (94, 20)}
-CONDUCTORS = {"tap": (65, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-              "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-              "met4": (71, 20), "capm": (89, 44)}
-STACK = ["tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"]
-
 # magic writes port names on the label purpose (5) of each metal
 LABELS = {metal: [(number, 20), (number, 5)]
           for metal, number in (("li", 67), ("met1", 68), ("met2", 69), ("met3", 70), ("met4", 71))}
-
-
-class Unusable(Exception):
-    pass
-
-
-def read_layout(path, name):
-    if not os.path.isfile(path):
-        raise Unusable(f"no layout file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unusable(f"cannot read {path}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Unusable(f"no cell {name} in {path}")
-    return layout, cell
-
-
-# labels are taken before flattening, so names inside sub-cells are not
-# mistaken for the cell's own ports
-def read_labels(layout, cell):
-    labels = []
-    for metal, layers in LABELS.items():
-        for layer in layers:
-            index = layout.find_layer(*layer)
-            if index is None:
-                continue
-            for shape in cell.shapes(index).each(kdb.Shapes.STexts):
-                text = shape.text
-                labels.append((metal, text.string, kdb.Point(text.x, text.y)))
-    return labels
-
-
-# via3 over capm joins the top plate to met4, and via3 beside it joins met3 to
-# met4. capm and met3 are never joined directly.
-def extract(layout, cell):
-    cell.flatten(True)
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in CONDUCTORS.items()}
-    over = layers["via3"].inside(layers["capm"])
-    beside = layers["via3"].not_inside(layers["capm"])
-    l2n.register(over, "via3_top")
-    l2n.register(beside, "via3_bottom")
-
-    for name in STACK + ["met4", "capm"]:
-        l2n.connect(layers[name])
-    for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(layers[lower], layers[upper])
-    l2n.connect(layers["capm"], over)
-    l2n.connect(over, layers["met4"])
-    l2n.connect(layers["met3"], beside)
-    l2n.connect(beside, layers["met4"])
-    l2n.extract_netlist()
-    return l2n, layers
 
 
 def shapes(layout, cell, layer):
@@ -145,15 +85,6 @@ def check_closed(ring, interior, dbu):
     return [f"closed: the ring is open at {where(mouth.bbox(), dbu)}"]
 
 
-def net_names(l2n, layers, labels):
-    names = {}
-    for metal, text, point in labels:
-        net = l2n.probe_net(layers[metal], point)
-        if net is not None:
-            names.setdefault(net.cluster_id, set()).add(text)
-    return names
-
-
 # the ring's net is probed at the mean of one trapezoid's corners, a point
 # that lies inside the tap whatever the ring's shape
 def check_tie(l2n, layers, names, ring, net):
@@ -204,7 +135,7 @@ def main():
 
     try:
         layout, cell = read_layout(options.gds, options.cell)
-        labels = read_labels(layout, cell)
+        labels = read_labels(layout, cell, LABELS)
         if not any(text == options.net for metal, text, point in labels):
             raise Unusable(f"no label {options.net} in {options.cell}")
         l2n, layers = extract(layout, cell)
