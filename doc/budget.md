@@ -4,6 +4,11 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit 594d7b5 (the sampler signed off on its extracted layout with three faults; SIGNOFF PASS nsampler, SIGNOFF OPEN subcells and sampler, 542 cases and two listed misses) | 8 | none | 583.3 s | 1925 s |
+| `signoff run signoff/sampler.toml -j 8` on the tree of 3a61559 (DRC, LVS, extraction, the five benches at seven corners on the extracted cell and the three faults) | 8 | layout built | 474.8 s | 1979 s |
+| phase_swap fault: `make cells layout`, then `signoff sim signoff/sampler.toml pedestal -j 7` on a patched copy of 594d7b5 | 8 | none | 22.5 s | 101 s |
+| input_width fault: the same with the settle bench | 8 | none | 20.5 s | 83 s |
+| boot_capacitor fault: the same with the fft bench | 8 | none | 116.6 s | 659 s |
 | `.ci/run` on commit 4f7c9a0 (with the sub-cell layouts, their sign-off and the centroid check; SIGNOFF PASS nsampler, SIGNOFF OPEN subcells and sampler, 478 cases and two listed misses) | 8 | none | 220.9 s | 1143 s |
 | `make layout` on 4f7c9a0 (nsampler and the five sub-cells of the sampler) | 8 | none | 3.2 s | 3.2 s |
 | `signoff run signoff/subcells.toml -j 8` on 4f7c9a0 (DRC, LVS and extraction of five cells, the array bench at three corners) | 8 | layout built | 8.1 s | 14.0 s |
@@ -42,6 +47,8 @@ The fft bench costs 0.317 s a clock cycle at tt on the schematic, (88.2 − 9.6 
 The four benches of the sampler's other rows cost 10.0 CPU minutes over the seven corners, and the offset bench is two thirds of that. One offset run, as signoff writes it for a mismatch sample at tt, took 1.38 s of CPU time for its three cycles and 3.73 s with five code pairs in place of one (median of three `ngspice -b` runs each, one thread), so a cycle costs about 0.29 s and the start-up (models, operating point, read-out) about 0.5 s. The deck is therefore one start-up cycle and one code pair, the fewest that give an averaged pair, and its 280 runs take 6.5 CPU minutes against the 25 estimated in the CI budget of the Borsamp architecture. The pedestal, settle and droop benches took 3.5 CPU minutes against the 10 estimated there. The pedestal deck is 37 cycles in one transient (13.4 s a corner), the settle deck six transients of four cycles (12.0 s a corner) and the droop deck two transients of six cycles (4.5 s a corner).
 
 The whole `.ci/run` on 5fee528 took 17.7 CPU minutes, of which the sampler's spec check took 125 s of wall time on eight cores. On two cores the sampler benches (fft, pedestal, settle, droop and offset at seven corners, about 21 CPU minutes) take about 11 minutes of wall time, well under the 100 CPU-minute target.
+
+The sampler's sign-off on its extracted layout is the largest part of CI. Its five benches over seven corners took 139 s of the run's wall time in `.ci/run` on 594d7b5, and its faults check 317 s, most of it the boot_capacitor fault, whose fft bench runs at all seven corners because the fault must show a row going from pass to fail. The three faults cost about 14 CPU minutes, the extracted benches about 18, and the whole `.ci/run` 32.1 CPU minutes, a third of the 100-minute target. On two cores the sampler's sign-off alone would take about 17 minutes of wall time.
 
 The sub-cell layouts and their checks add about 40 s of CPU time to CI: 3 s to build the layouts, 14 s for their sign-off, 1 s for the centroid check and 22 s for their tests. The whole `.ci/run` on 4f7c9a0 took 19.1 CPU minutes, against 17.7 on 5fee528.
 
