@@ -234,7 +234,7 @@ The figures are the sums of the capacitors on each net in the netlist of `signof
 
 ## Results after extraction
 
-`signoff run signoff/sampler.toml` judges every row on the netlist extracted from build/gds/sampler.gds. The figures below are from `signoff run signoff/sampler.toml -j 8` on the working tree of 3a61559, before the phase-swap row was added to signoff/pending (reltol 1e-4, largest step 2 ns), next to the schematic figures of the run on 5fee528 above. The fault figures under Circuit faults come from the same run, and `.ci/run` on 594d7b5 gave the same worst figures for every row and fault. The offset columns give the mean and 3 sigma of the 40 mismatch samples of each corner.
+`signoff run signoff/sampler.toml` judges every row on the netlist extracted from build/gds/sampler.gds. The figures below are from `signoff run signoff/sampler.toml -j 8` on the working tree of 3a61559, before the phase-swap row was added to signoff/pending (reltol 1e-4, largest step 2 ns), next to the schematic figures of the run on 5fee528 above. The fault figures under Circuit faults come from the same run, and `.ci/run` on 594d7b5 met the same rows, caught the same two faults, and printed the same worst SFDR, 106.12 dB at ss_hot. The offset columns give the mean and 3 sigma of the 40 mismatch samples of each corner.
 
 | corner | sfdr_db, schematic | sfdr_db, extracted | pedestal_uv | settling_uv | transfer_settling_uv | droop_uv | offset mean, mV | offset 3 sigma, mV |
 |---|---|---|---|---|---|---|---|---|
