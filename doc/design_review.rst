@@ -131,6 +131,19 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - Sizer tests capacitor-2.1 and capacitor-2.2 (the low density sets
        the unit side in either order). The modulator's noise-only run is not
        built yet; part 9 builds it.
+   * - DR12
+     - The bootstrap cell puts more than the kit's 1.95 V across devices at
+       the edges of p1, which a reliability review would refuse, and a naive
+       gate-to-bulk check flags the input switch for all of p1.
+     - high
+     - A stress bench measures V_GS, V_GD, V_DS and V_BS of every device
+       against the kit's documented range and reports gate to bulk apart;
+       the bootstrap cell is changed where a device leaves the range.
+     - The stress bench (benches/stress/stress.tcl, benches/post/stress.tcl)
+       and its row stress_ns at ss_cold, ff_cold and ff_hot on the extracted
+       sampler, with tests stress-1.1 onwards. The row is not met yet and
+       stands in signoff/pending with its worst device. The repair of the
+       bootstrap cell is not built yet.
 
 Bootstrap capacitor
 -------------------

@@ -260,6 +260,31 @@ Each fault is a [[fault]] entry of signoff/sampler.toml with a patch in tests/fa
 
 The phase swap moves the pedestal from under 1 uV to 3.3 to 9.2 uV, far under its limit, as review finding DR8 expects. Once the input switch opens before the bottom-plate switch, its channel charge reaches the island, but the bootstrapped gate drive keeps that charge nearly linear in the input, so it leaves the fitted line almost unchanged. The fault keeps its entry and the design is left as it is. It stands as sampler:faults:phase_swap in signoff/pending with these figures, so the release stays held. The input-width fault is caught only at ss_hot, as the planning runs put it, and comes within 0.3 uV of the limit at tt_hot. By the sizer's charge-sharing rule with the extracted node (23.8 fF at ff_hot), a tenth of the bootstrap capacitor keeps about 0.47 of VDD across the gate, so the switch nearly opens at the top of the range, and the SFDR falls to 16 to 39 dB. The gate drive itself was not printed in that run.
 
+## Device stress
+
+The stress bench (benches/stress/stress.tcl, a command bench of signoff/sampler.toml) runs the extracted sampler for one period of start-up and two judged periods with the input at 0.5 and at 1.3 V on inp (inn its mirror about 0.9 V), each with the DAC code in both states, at ss_cold, ff_cold and ff_hot. It names every extracted MOS device after its schematic device by model, W, L and the nets of its terminals, saves only the nets on device terminals, and benches/post/stress.tcl judges each device against the kit's operating range. The range is the one of the SkyWater SKY130 PDK documentation, Device Details, sections 1.8V NMOS FET and 1.8V PMOS FET (Spice Model Information, Operating Voltages where SPICE models are valid).
+
+| device | V_DS | V_GS | V_BS |
+|---|---|---|---|
+| nfet_01v8 | 0 to 1.95 V | 0 to 1.95 V | +0.3 to −1.95 V |
+| pfet_01v8 | 0 to −1.95 V | 0 to −1.95 V | −0.1 to +1.95 V |
+
+Source and drain swap with the sign of V_DS, so |V_DS|, |V_GS| and |V_GD| are held to 1.95 V, and V_BS is taken from the lower diffusion of an nfet and the upper one of a pfet. Gate to bulk is printed as V_GB and not judged, because an inverted channel shields the oxide. The row stress_ns (0 ns at most) takes the longest time any device spends outside the range in one period. Tests stress-1.1 onwards plant devices just past and just inside each bound in records typed out by tests/cases/stress/make_cases.tcl, rank two devices in both orders, read a pfet's signs, and fail on a garbled, short or missing record and on an extracted device with no schematic partner.
+
+The worst devices of `signoff sim signoff/sampler.toml stress` at each corner on the committed layout are given below (V, and ns outside in one period).
+
+| corner | device | V_GS | V_GD | V_DS | V_BS | V_GB | outside, ns |
+|---|---|---|---|---|---|---|---|
+| ss_cold | XIP/XPC | −1.9724 | −1.8308 | −1.1282 | −0.2678 | −1.9724 | 0.944 |
+| ss_cold | XK2N/XP1 | −1.9221 | 1.9333 | −1.9333 | −0.1221 | −1.8000 | 0.265 |
+| ss_cold | XK2N/XN2 | 1.9630 | −1.9290 | 1.8221 | 0.0818 | 1.9221 | 0.168 |
+| ss_cold | XIP/XG | 1.8308 | 1.8307 | 2.1435 | −1.2498 | 1.8000 | 0.087 |
+| ff_cold | XIP/XPC | −1.9579 | −1.8292 | −1.0779 | −0.3079 | −1.9579 | 0.790 |
+| ff_hot | XIP/XPC | −1.9124 | −1.8189 | −1.0655 | −0.3161 | −1.9124 | 0.793 |
+| ff_hot | XK2N/XN2 | 1.9892 | −1.9415 | 1.8147 | 0.1023 | 1.9269 | 0.204 |
+
+Going into hold, the top plate of each bootstrap cell dips to 1.49 V for about 0.73 ns before the precharge pfet XPC pulls it back to vdd, and the vdd diffusion of XPC is then forward biased into its top-tied well. The guard nfet XG carries up to 2.14 V from the boosted gate to the guard node at ss_cold as the gate discharges, and the inner nodes of the clock buffers overshoot the rails by 0.10 to 0.14 V at the 0.2 ns edges of the bench's clocks. The input switch and bottom follower see up to 2.93 V from gate to bulk, which is not judged. The row fails at all three corners and stands in signoff/pending with these figures. The repair of the bootstrap cell, and of the buffers if their overshoot is not the stimulus's, is not built yet.
+
 ## Not built yet
 
-The sampler's views (symbol, LEF, Verilog-A model and datasheet) and the modulator bench are not built yet. Each stands in signoff/pending.
+The repair of the bootstrap cell against the stress row, the sampler's views (symbol, LEF, Verilog-A model and datasheet) and the modulator bench are not built yet. Each stands in signoff/pending.
