@@ -4,6 +4,7 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit 7b9e4f1 (as on 594d7b5, with the stress bench at three corners; SIGNOFF OPEN sampler on the stress row and the phase swap, 562 cases and two listed misses) | 8 | none | 550.1 s | 1871 s |
 | `.ci/run` on commit 594d7b5 (the sampler signed off on its extracted layout with three faults; SIGNOFF PASS nsampler, SIGNOFF OPEN subcells and sampler, 542 cases and two listed misses) | 8 | none | 583.3 s | 1925 s |
 | `signoff run signoff/sampler.toml -j 8` on the working tree of 3a61559 (DRC, LVS, extraction, the five benches at seven corners on the extracted cell and the three faults) | 8 | layout built | 474.8 s | 1981 s |
 | `signoff sim signoff/sampler.toml stress --corner ss_cold` (four runs of three periods on the extracted cell, and the post script) | 8 | layout built | 11.0 s | 11.7 s |
@@ -49,7 +50,7 @@ The four benches of the sampler's other rows cost 10.0 CPU minutes over the seve
 
 The whole `.ci/run` on 5fee528 took 17.7 CPU minutes, of which the sampler's spec check took 125 s of wall time on eight cores. On two cores the sampler benches (fft, pedestal, settle, droop and offset at seven corners, about 21 CPU minutes) take about 11 minutes of wall time, well under the 100 CPU-minute target.
 
-The sampler's sign-off on its extracted layout is the largest part of CI. Its five benches over seven corners took 139 s of the run's wall time in `.ci/run` on 594d7b5, and its faults check 317 s, most of it the boot_capacitor fault, whose fft bench runs at all seven corners because the fault must show a row going from pass to fail. The three faults cost about 14 CPU minutes, the extracted benches about 18, and the whole `.ci/run` 32.1 CPU minutes, a third of the 100-minute target. On two cores the sampler's sign-off alone would take about 17 minutes of wall time.
+The sampler's sign-off on its extracted layout is the largest part of CI. Its five benches over seven corners took 139 s of the run's wall time in `.ci/run` on 594d7b5, and its faults check 317 s, most of it the boot_capacitor fault, whose fft bench runs at all seven corners because the fault must show a row going from pass to fail. The three faults cost about 14 CPU minutes, the extracted benches about 18, and the whole `.ci/run` 32.1 CPU minutes, a third of the 100-minute target (31.2 on 7b9e4f1 with the stress bench, whose three corners cost about 35 s of CPU). On two cores the sampler's sign-off alone would take about 17 minutes of wall time.
 
 The sub-cell layouts and their checks add about 40 s of CPU time to CI: 3 s to build the layouts, 14 s for their sign-off, 1 s for the centroid check and 22 s for their tests. The whole `.ci/run` on 4f7c9a0 took 19.1 CPU minutes, against 17.7 on 5fee528.
 
