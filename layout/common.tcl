@@ -87,7 +87,8 @@ proc finish_cell {name} {
     quit -noprompt
 }
 
-# sizes of the cell being drawn, from the file that make passes in SIZES
+# sizes of the cell being drawn: design/sizes.tcl, or the file that the
+# environment names in SIZES
 proc read_sizes {} {
     global env
     set root [file dirname [file dirname [file normalize [info script]]]]
@@ -130,7 +131,11 @@ proc place_mos {device name centre w l gate_side} {
 
     set half_l [expr {$l / 2.0}]
     set result [dict create ring $ring]
-    foreach {key x1 x2 span} [list             left [expr {$x - $half_l - 0.26}] [expr {$x - $half_l - 0.03}] $diffusion             right [expr {$x + $half_l + 0.03}] [expr {$x + $half_l + 0.26}] $diffusion             gate [expr {$x - 0.145}] [expr {$x + 0.145}] $pad             strap [expr {$rx1 + 0.025}] [expr {$rx2 - 0.025}] $strap] {
+    foreach {key x1 x2 span} [list \
+            left [expr {$x - $half_l - 0.26}] [expr {$x - $half_l - 0.03}] $diffusion \
+            right [expr {$x + $half_l + 0.03}] [expr {$x + $half_l + 0.26}] $diffusion \
+            gate [expr {$x - 0.145}] [expr {$x + 0.145}] $pad \
+            strap [expr {$rx1 + 0.025}] [expr {$rx2 - 0.025}] $strap] {
         set ya [expr {$y + $sense * [lindex $span 0]}]
         set yb [expr {$y + $sense * [lindex $span 1]}]
         dict set result $key [list $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]]
