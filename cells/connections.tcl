@@ -3,6 +3,7 @@ package require Tcl 8.6
 namespace eval ::connections {
     variable models {
         sky130_fd_pr__nfet_01v8 {nfet {d g s b}}
+        sky130_fd_pr__nfet_01v8_lvt {nfet {d g s b}}
         sky130_fd_pr__pfet_01v8 {pfet {d g s b}}
         sky130_fd_pr__cap_mim_m3_1 {mim {upper lower}}
     }

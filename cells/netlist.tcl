@@ -9,6 +9,7 @@ package require borsamp
 namespace eval ::netlist {
     variable nfet sky130_fd_pr__nfet_01v8
     variable pfet sky130_fd_pr__pfet_01v8
+    variable nfet_lvt sky130_fd_pr__nfet_01v8_lvt
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable ports {inp inn vrefp vrefn vcms sump sumn p1 p1e p2e p2dp p2dn vdd vss}
 }
@@ -16,7 +17,8 @@ namespace eval ::netlist {
 proc ::netlist::mos {name type drain gate source bulk w l} {
     variable nfet
     variable pfet
-    set model [expr {$type eq "n" ? $nfet : $pfet}]
+    variable nfet_lvt
+    set model [dict get [dict create n $nfet p $pfet nlvt $nfet_lvt] $type]
     return "$name $drain $gate $source $bulk $model w=$w l=$l"
 }
 
@@ -41,22 +43,40 @@ proc ::netlist::clkbuf {buffer l} {
 
 # the upper plate (top) charges to vdd while clk is low and rides on the input
 # while it is high. the pass, precharge and tie pfets sit in a well tied to
-# top, which is the highest node of the cell while the switch is on.
+# top, which is the highest node of the cell while the switch is on. each
+# device takes its length from the sizes, as the sizer's cell names it.
 proc ::netlist::bootswitch {input bootstrap} {
     set l [dict get $input l]
     set w [dict get $bootstrap devices]
+    if {![dict exists $bootstrap lengths]} {
+        error "netlist: the bootstrap record has no lengths; make size types them out"
+    }
+    if {![dict exists $bootstrap lvt]} {
+        error "netlist: the bootstrap record has no lvt list; make size types it out"
+    }
+    set lengths [dict get $bootstrap lengths]
+    set lvt [dict get $bootstrap lvt]
+    set device {{name} {
+        upvar 1 w w lengths lengths
+        if {![dict exists $w $name] || ![dict exists $lengths $name]} {
+            error "netlist: the bootstrap record has no width or length for $name"
+        }
+        list [dict get $w $name] [dict get $lengths $name]
+    }}
+    set guard [expr {"guard" in $lvt ? "nlvt" : "n"}]
     return [list ".subckt bootswitch in out clk clkb vdd vss" \
                 [mos XS n in gate out vss [dict get $input w] $l] \
                 [mim XC top bottom [dict get $bootstrap side]] \
-                [mos XB n bottom gate in vss [dict get $w bottom] $l] \
-                [mos XPC p top gate vdd top [dict get $w precharge] $l] \
-                [mos XPS p top pgate gate top [dict get $w pass] $l] \
-                [mos XT p pgate gate top top [dict get $w tie] $l] \
-                [mos XF n pgate clk bottom vss [dict get $w follow] $l] \
-                [mos XL p pgate clk vdd vdd [dict get $w lift] $l] \
-                [mos XG n gate vdd guard vss [dict get $w guard] $l] \
-                [mos XD n guard clkb vss vss [dict get $w discharge] $l] \
-                [mos XBG n bottom clkb vss vss [dict get $w ground] $l] \
+                [mos XB n bottom gate in vss {*}[apply $device bottom]] \
+                [mos XPC p top gate vdd top {*}[apply $device precharge]] \
+                [mos XPS p top pgate gate top {*}[apply $device pass]] \
+                [mos XT p pgate gate top top {*}[apply $device tie]] \
+                [mos XF n pgate clk bottom vss {*}[apply $device follow]] \
+                [mos XR n pgate gate bottom vss {*}[apply $device relay]] \
+                [mos XL p pgate clk vdd vdd {*}[apply $device lift]] \
+                [mos XG $guard gate vdd guard vss {*}[apply $device guard]] \
+                [mos XD n guard clkb vss vss {*}[apply $device discharge]] \
+                [mos XBG n bottom clkb vss vss {*}[apply $device ground]] \
                 ".ends bootswitch"]
 }
 

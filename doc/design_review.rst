@@ -141,9 +141,14 @@ then. Part numbers follow the order of work in the Borsamp architecture.
        the bootstrap cell is changed where a device leaves the range.
      - The stress bench (benches/stress/stress.tcl, benches/post/stress.tcl)
        and its row stress_ns at ss_cold, ff_cold and ff_hot on the extracted
-       sampler, with tests stress-1.1 onwards. The row is not met yet and
-       stands in signoff/pending with its worst device. The repair of the
-       bootstrap cell is not built yet.
+       sampler, with tests stress-1.1 onwards. The repaired cell (new
+       shares, a relay nfet, a low-threshold guard nfet, stronger clock
+       buffers and spaced phase lines) brought the worst time outside from
+       0.944 to 0.096 ns at ss_cold, 0.790 to 0.001 ns at ff_cold and 0.793
+       to 0 ns at ff_hot. The precharge pfet is still forward biased by 0.13 V
+       at the start of p1 at ss_cold, after six recorded attempts, so the row
+       stands in signoff/pending with borsamp:miss:stress (doc/sampler.md,
+       Device stress).
 
 Bootstrap capacitor
 -------------------
@@ -173,9 +178,16 @@ switch conducting over the whole range, so the distortion comes from the
 input-dependent on-resistance while tracking. The 75 dB row still fails at
 three of the four corners, so the boot-capacitor fault is expected to be
 caught. On the extracted sampler, with the capacitor at 10.92 um for the
-extracted boot node and the fault at a tenth of it (3.35 um), the row fails at
-every corner, at 16.5 to 38.5 dB (the boot_capacitor fault of
-`signoff run signoff/sampler.toml`).
+extracted boot node and the fault at a tenth of it (3.35 um), the row failed
+at every corner, at 16.5 to 38.5 dB (the boot_capacitor fault of
+`signoff run signoff/sampler.toml`). After the stress repair (DR12) the
+capacitor is 15.91 um and the fault 4.93 um, and the row fails at every
+corner at 47.1 to 63.0 dB. On the schematic at ff_hot the repaired cell's
+drive runs from 1.645 V at 1.3 V to 1.696 V at 0.5 V, against the sizer's
+1.620 V, so test bootstrap-1.1 (within 3 %) fails at 0.5, 0.7 and 0.9 V.
+The schematic has none of the 17.08 fF of extracted wiring that the sizer
+counts, and the precharge pfet is on during the first part of p1 and
+refills top, more so at low inputs. The test stays in as a listed miss.
 
 Second review
 -------------

@@ -102,9 +102,11 @@ proc read_sizes {} {
 # and the ring strapped to metal1 on the opposite side. returns the ring's
 # box and the metal1 of each terminal: left and right diffusion, gate pad,
 # ring strap. the generator shifts the diffusion away from the gate contact,
-# by the offsets below (nfet and pfet), so the ring stays centred.
+# by the offsets below, so the ring stays centred. the lvt nfet is drawn as
+# the plain one with lvtn over the gate, so it takes the same offsets.
 set mos_offsets {
     sky130_fd_pr__nfet_01v8 {shift 0.155 gap 0.16}
+    sky130_fd_pr__nfet_01v8_lvt {shift 0.155 gap 0.16}
     sky130_fd_pr__pfet_01v8 {shift 0.18 gap 0.205}
 }
 

@@ -146,14 +146,20 @@ set channel 2.2
 set pair_gap 0.6
 set lane 2.6
 set trunk_gap 1.2
-set trunk_pitch 0.9
+
+# the phase lines keep 1.2 um or more apart, and no line runs beside one
+# that switches on the same edge. at 0.5 um, with s1 beside s1b, about 20 fF
+# between them pushed the buffer outputs up to 0.18 V past the rails,
+# outside the kit's operating range
+set trunk_pitch 2.1
+set bus_pitch 1.5
 set static_pitch 1.0
 set island_width 0.3
 set plate_width 0.4
 set track_width 0.3
 set static_width 0.4
 set ring_width 0.8
-set phases {s1b s1 s2p s2n s1e s2e s2nb s2pb}
+set phases {s1b s2p s1e s2n s1 s2pb s2e s2nb}
 set statics {vdd near far vcms}
 
 # the array, at the cell's origin
@@ -249,8 +255,10 @@ proc draw_side {side} {
     }
 
     # top channel: the references lowest, vdd between them and the enables.
-    # the far enable crosses the near reference once, at right angles
-    set y [expr {max([lindex [dict get $near outline] 3], [lindex [dict get $boot outline] 3]) + 0.9}]
+    # the far enable crosses the near reference once, at right angles. its
+    # met3 keeps 1.34 um from the bootstrap capacitor's capm (capm.11), which
+    # may reach the bootswitch's top edge
+    set y [expr {max([lindex [dict get $near outline] 3] + 0.9, [lindex [dict get $boot outline] 3] + 1.4)}]
     foreach {ref port net} [list $far reference far $near reference near {} vdd vdd \
                                 $far enb s2nb $near enb s2pb] {
         if {$port eq "vdd"} {
@@ -344,7 +352,7 @@ set row_y [expr {$row_top - $by2}]
 set x [expr {$cx - (5 * ($bx2 - $bx1) + 4 * $buffer_gap) / 2.0}]
 set row_left $x
 foreach net $phases {
-    dict set bus $net [expr {$row_top - 1.2 - 0.8 * [lsearch $phases $net]}]
+    dict set bus $net [expr {$row_top - 1.2 - $bus_pitch * [lsearch $phases $net]}]
 }
 foreach {name input out outb} $buffers {
     set buffer [place clkbuf $name [upright clkbuf $x $row_y]]

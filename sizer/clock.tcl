@@ -1,7 +1,7 @@
 # bottom-plate delay for the clock table, and the bootstrap capacitor
 
 namespace eval ::borsamp {
-    variable driver_width 2.0
+    variable driver_width 4.0
     variable clock_edge 0.2e-9
     variable clock_wiring 10e-15
     variable delay_grid 0.1e-9
@@ -11,20 +11,40 @@ namespace eval ::borsamp {
     variable buffer_ratio 2.5
 
     # the bootstrap cell's devices besides the input switch. width is a share
-    # of the input switch's width, and 0 is the kit's least width. boot lists
-    # what a device puts on the boot node, the upper plate joined to the gate
-    # while on: a gate over a channel, or a junction from another node into
-    # the upper plate's well or the substrate.
+    # of the input switch's width, and 0 is the kit's least width; length is
+    # the switch length unless given. boot lists what a device puts on the
+    # boot node, the upper plate joined to the gate while on: a gate over a
+    # channel, or a junction from another node into the upper plate's well or
+    # the substrate.
+    #
+    # the shares keep every device inside the kit's operating range (the
+    # stress bench, review finding DR12). the precharge pfet is twice the
+    # input switch, so that it refills the upper plate while the gate takes
+    # its charge at the start of p1. the guard nfet is as wide as the input
+    # switch and the discharge nfet is the least and 0.5 um long, so that the
+    # guard node falls slowly enough at the end of p1 for the gate to follow
+    # it. the ground nfet is the least and 0.5 um long, so that the lower
+    # plate falls no faster than the precharge pfet can hold the upper plate
+    # at vdd. the lift pfet is a quarter of the input switch, so that pgate
+    # rises soon enough at the end of p1 to open the pass pfet. the guard
+    # nfet is a low-threshold device (lvt), which conducts with its source
+    # some 0.3 V higher, so that the boosted gate never puts more than the
+    # kit's 1.95 V across it; its junction is taken as the standard nfet's,
+    # because the two differ only in the threshold implant. the relay
+    # nfet, gated by the switch gate, carries an input above the follow
+    # nfet's threshold on to pgate, which holds the pass pfet's gate within
+    # the range at the top of the input.
     variable boot_cell {
         bottom    {type n width 0.5  boot gate}
-        precharge {type p width 0.25 boot {gate junction}}
+        precharge {type p width 2.0  boot {gate junction}}
         pass      {type p width 0.25 boot gate}
         tie       {type p width 0    boot {gate junction}}
-        guard     {type n width 0.25 boot junction}
-        discharge {type n width 0.25 boot {}}
-        ground    {type n width 0.25 boot {}}
+        guard     {type n width 1.0  lvt 1 boot junction}
+        discharge {type n width 0    length 0.5 boot {}}
+        ground    {type n width 0    length 0.5 boot {}}
         follow    {type n width 0.25 boot {}}
-        lift      {type p width 0    boot {}}
+        relay     {type n width 0.25 boot gate}
+        lift      {type p width 0.25 boot {}}
     }
 }
 
@@ -76,6 +96,30 @@ proc ::borsamp::clock_table {spec delay} {
                 p2e [list [apply $ns $half] [apply $ns [expr {$half + $fall - $delay}]]]]
 }
 
+# the devices drawn as the kit's low-threshold fets
+proc ::borsamp::boot_lvt {} {
+    variable boot_cell
+    set names {}
+    dict for {name device} $boot_cell {
+        if {[dict exists $device lvt] && [dict get $device lvt]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# each device's length, the switch length unless the cell names one
+proc ::borsamp::boot_lengths {} {
+    variable boot_cell
+    variable switch_length
+    set lengths {}
+    dict for {name device} $boot_cell {
+        set length [expr {[dict exists $device length] ? [dict get $device length] : $switch_length}]
+        dict set lengths $name [format %.2f $length]
+    }
+    return $lengths
+}
+
 proc ::borsamp::boot_widths {w} {
     variable boot_cell
     variable kit_min_width
@@ -99,12 +143,17 @@ proc ::borsamp::boot_node {constants w {wiring ""}} {
         set wiring $boot_wiring
     }
     set node [expr {[gate_load [device_constants $constants n $switch_length] $w $switch_length] + $wiring}]
+    set lengths [boot_lengths]
     dict for {name width} [boot_widths $w] {
         set type [dict get $boot_cell $name type]
-        set device [device_constants $constants $type $switch_length]
+        set length [dict get $lengths $name]
+        if {[dict get $boot_cell $name boot] eq ""} {
+            continue
+        }
+        set device [device_constants $constants $type $length]
         foreach part [dict get $boot_cell $name boot] {
             switch -- $part {
-                gate {set node [expr {$node + [gate_load $device $width $switch_length]}]}
+                gate {set node [expr {$node + [gate_load $device $width $length]}]}
                 junction {set node [expr {$node + $width * [junction $device 0.0]}]}
             }
         }
@@ -157,5 +206,6 @@ proc ::borsamp::bootstrap_capacitor {corners input {wiring ""}} {
     set weakest [least $drives share]
     return [dict create side $side needed [dict get $worst cb] corner [dict get $worst corner] \
                 cb [dict get $weakest cb] share [dict get $weakest share] \
-                drive_corner [dict get $weakest corner] devices [boot_widths $w]]
+                drive_corner [dict get $weakest corner] devices [boot_widths $w] \
+                lengths [boot_lengths] lvt [boot_lvt]]
 }

@@ -92,10 +92,10 @@ proc ::borsamp::format_sizes {sizes spec_name} {
     lappend lines [format "    floating \{dv %.4f charge %.4g node %.4g corner %s where {%s}\}" \
                        [dict get $floating dv] [dict get $floating charge] [dict get $floating node] \
                        [dict get $floating corner] [dict get $floating where]]
-    lappend lines [format "    bootstrap \{side %.2f cb %.4g needed %.4g corner %s share %.4f drive_corner %s devices {%s}\}" \
+    lappend lines [format "    bootstrap \{side %.2f cb %.4g needed %.4g corner %s share %.4f drive_corner %s devices {%s} lengths {%s} lvt {%s}\}" \
                        [dict get $bootstrap side] [dict get $bootstrap cb] [dict get $bootstrap needed] \
                        [dict get $bootstrap corner] [dict get $bootstrap share] [dict get $bootstrap drive_corner] \
-                       [dict get $bootstrap devices]]
+                       [dict get $bootstrap devices] [dict get $bootstrap lengths] [dict get $bootstrap lvt]]
     lappend lines [format "    wiring \{boot %.4g floating %.4g source %s\}" \
                        [dict get $wiring boot] [dict get $wiring floating] [dict get $wiring source]]
     lappend lines "    buffer \{$buffer\}"

@@ -1,8 +1,11 @@
 namespace eval ::stress {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
+    # the low-threshold nfet has the standard one's operating range (SkyWater
+    # SKY130 PDK documentation, Device Details, 1.8V low-VT NMOS FET)
     variable mos {
         sky130_fd_pr__nfet_01v8 nfet
+        sky130_fd_pr__nfet_01v8_lvt nfet
         sky130_fd_pr__pfet_01v8 pfet
     }
     variable passive {sky130_fd_pr__cap_mim_m3_1}

@@ -191,6 +191,16 @@ test stress-4.2 {an extracted device with no schematic partner is refused} -body
         [dict get [::stress::extracted_devices [file join $cases orphan.spice]] devices]
 } -returnCodes error -result {stress: extracted device X6 nfet w=1.000 l=0.150 d=b g=a s=vss b=vss has no schematic partner}
 
+test stress-4.4 {a low-threshold nfet is judged as an nfet under its schematic name} -body {
+    set devices [::stress::match [::stress::schematic_devices [file join $cases schematic_lvt.spice]] \
+                     [dict get [::stress::extracted_devices [file join $cases extracted_lvt.spice]] devices]]
+    lmap device $devices {list [dict get $device name] [dict get $device kind] [dict get $device extracted]}
+} -result {{XS/XD nfet X0} {XS/XG nfet X1}}
+
+test stress-4.5 {a device of a model the bench does not know is refused} -body {
+    ::stress::extracted_devices [file join $cases extracted_nokit.spice]
+} -returnCodes error -match glob -result {stress: X1 is a nokit_fet, which the bench does not judge (line 4 of *extracted_nokit.spice)}
+
 test stress-4.3 {the deck saves the device nets and nothing more} -body {
     set extracted [::stress::extracted_devices [file join $cases extracted.spice]]
     set nets [lsort -unique [concat {*}[lmap device [dict get $extracted devices] {dict values [dict get $device pins]}]]]

@@ -63,7 +63,7 @@ test connections-1.3 {devices are flattened with hierarchical names} -body {
     list [llength $devices] \
         [dict get $named XIP/XS pins] [dict get $named XIP/XS cell] \
         [dict get $named XRNP/XP pins] [dict get $named XCS/XN2 pins] [dict get $named XWN/XS kind]
-} -result {62 {d inp g XIP/gate s platep b vss} bootswitch {d platen g s2nb s vrefp b vdd} {upper islandn lower platen} nfet}
+} -result {64 {d inp g XIP/gate s platep b vss} bootswitch {d platen g s2nb s vrefp b vdd} {upper islandn lower platen} nfet}
 
 test connections-1.4 {continuations, upper case, spaced = and inline comments read the same} -body {
     set text [string toupper [read_file $netlist]]

@@ -9,7 +9,7 @@ set generator [file join $root cells netlist.tcl]
 set parameters [file join $root benches lib parameters.tcl]
 set netlist [file join $root cells sampler.spice]
 set sizes [::borsamp::read_sizes [file join $root design sizes.tcl]]
-set kit_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__cap_mim_m3_1}
+set kit_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8 sky130_fd_pr__cap_mim_m3_1}
 
 proc subckt_names {path} {
     regexp -all -inline -line {^\.subckt (\S+)} [read_file $path]
@@ -60,7 +60,7 @@ test netlist-1.7 {a clock table whose early edge is not before the late one stop
 
 # devices
 
-test netlist-2.1 {every device is one of the kit's three, every other instance an own subcircuit} -body {
+test netlist-2.1 {every device is one of the kit's four, every other instance an own subcircuit} -body {
     set cells [subckt_names $netlist]
     set own {}
     foreach {line name} $cells {
@@ -103,7 +103,6 @@ test netlist-2.3 {the netlist carries the sizes of design/sizes.tcl} -body {
 # diffusion on one side of the node whose bulk is on the other
 proc drawn_boot_node {constants path} {
     set boot {top gate}
-    set length $::borsamp::switch_length
     set node $::borsamp::boot_wiring
     foreach device [dict get [read_subckt $path bootswitch] devices] {
         set model [dict get $device model]
@@ -111,8 +110,12 @@ proc drawn_boot_node {constants path} {
             continue
         }
         lassign [dict get $device nets] drain gate source bulk
-        set type [expr {$model eq "sky130_fd_pr__nfet_01v8" ? "n" : "p"}]
+        if {$drain ni $boot && $gate ni $boot && $source ni $boot && $bulk ni $boot} {
+            continue
+        }
+        set type [expr {[string match sky130_fd_pr__nfet_* $model] ? "n" : "p"}]
         set w [dict get $device params w]
+        set length [dict get $device params l]
         set constants_of [::borsamp::device_constants $constants $type $length]
         set channel [expr {$drain in $boot && $source in $boot}]
         if {($gate in $boot) != $channel} {
@@ -140,11 +143,11 @@ test netlist-3.1 {the sizer's boot node is the drawn cell's at every corner} -bo
     set far
 } -result {}
 
-# a precharge pfet of twice the width puts 1.05 um more gate and junction on
+# a precharge pfet of twice the width puts 8.40 um more gate and junction on
 # the node, which the check must see
 test netlist-3.2 {a drawn cell that differs from the sizer's is seen} -body {
-    set text [string map {"XPC top gate vdd top sky130_fd_pr__pfet_01v8 w=1.05"
-                          "XPC top gate vdd top sky130_fd_pr__pfet_01v8 w=2.10"} [read_file $netlist]]
+    set text [string map {"XPC top gate vdd top sky130_fd_pr__pfet_01v8 w=8.40"
+                          "XPC top gate vdd top sky130_fd_pr__pfet_01v8 w=16.80"} [read_file $netlist]]
     set changed [write_text [file join $folder wider.spice] $text]
     set constants [dict get [::borsamp::read_all_constants $root] tt]
     set w [dict get $sizes switches input w]

@@ -8,6 +8,7 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 | `.ci/run` on commit 594d7b5 (the sampler signed off on its extracted layout with three faults; SIGNOFF PASS nsampler, SIGNOFF OPEN subcells and sampler, 542 cases and two listed misses) | 8 | none | 583.3 s | 1925 s |
 | `signoff run signoff/sampler.toml -j 8` on the working tree of 3a61559 (DRC, LVS, extraction, the five benches at seven corners on the extracted cell and the three faults) | 8 | layout built | 474.8 s | 1981 s |
 | `signoff sim signoff/sampler.toml stress --corner ss_cold` (four runs of three periods on the extracted cell, and the post script) | 8 | layout built | 11.0 s | 11.7 s |
+| the same on the repaired bootstrap cell (12 devices a cell) | 8 | layout built | 10.3 s | 10.9 s |
 | phase_swap fault: `make cells layout`, then `signoff sim signoff/sampler.toml pedestal -j 7` on a patched copy of 594d7b5 | 8 | none | 22.5 s | 101 s |
 | input_width fault: the same with the settle bench | 8 | none | 20.3 s | 83 s |
 | boot_capacitor fault: the same with the fft bench | 8 | none | 115.7 s | 658 s |

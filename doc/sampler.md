@@ -36,25 +36,28 @@ With p2dp asserted, side p is driven to vrefp and side n to vrefn. With p2dn ass
 | caparray | 1 | the MIM units of both sides and the dummy units around them, whose plates are on vss |
 | islandswitch | 2 | the bottom-plate switch to vcms (p1e) and the summing switch (p2e) of one island |
 
-Every phase input goes through its own clkbuf, so each switch gate sees a drawn driver. The buffer's second stage is the 2 um nfet that the sizer's bottom-plate turn-off time assumes.
+Every phase input goes through its own clkbuf, so each switch gate sees a drawn driver. The buffer's second stage is the 4 um nfet that the sizer's bottom-plate turn-off time assumes.
 
-The bootstrap cell is of the Abo and Gray kind. While p1 is low, the capacitor's lower plate (bottom) is grounded, its upper plate (top) is charged to VDD through a pfet whose gate is the switch gate, and the switch gate is discharged through a guard nfet (gate at VDD) in series with the discharge nfet. When p1 rises, the pass pfet joins top to the switch gate and the bottom follower joins bottom to the input, so the gate rides at the input plus the capacitor's share of VDD. The pass pfet's gate (pgate) follows bottom while p1 is high and is lifted to VDD, or tied to top by the tie pfet, while it is low. The three pfets whose diffusions reach top sit in an n-well tied to top, which is the highest node of the cell while the switch is on. Between edges no gate oxide has more than VDD across it. At the edges of p1 the follow nfet and the tie pfet see up to 2.1 V for a fraction of a nanosecond (ngspice transients at ss_cold and ff_hot with the input at 0.5 and 1.3 V). When top first shares its charge with the gate, bottom dips to −0.28 V (ff_hot, input 1.3 V), which stays under a junction's forward voltage.
+The bootstrap cell is of the Abo and Gray kind. While p1 is low, the capacitor's lower plate (bottom) is grounded, its upper plate (top) is charged to VDD through a pfet whose gate is the switch gate, and the switch gate is discharged through a guard nfet (gate at VDD) in series with the discharge nfet. When p1 rises, the pass pfet joins top to the switch gate and the bottom follower joins bottom to the input, so the gate rides at the input plus the capacitor's share of VDD. The pass pfet's gate (pgate) follows bottom while p1 is high, through the follow nfet and, above that nfet's threshold, the relay nfet, whose gate is the switch gate. While p1 is low pgate is lifted to VDD, or tied to top by the tie pfet. The three pfets whose diffusions reach top sit in an n-well tied to top, which is the highest node of the cell while the switch is on.
 
-| device | from, to | gate | width, um |
+The shares of the cell were set against the kit's operating range (see Device stress). The guard nfet is the kit's low-threshold nfet, so it starts to carry the gate's charge with its source about 0.3 V higher and never has more than 1.95 V across it. The discharge and ground nfets are narrow and 0.5 um long, so the guard node and bottom fall slowly at the end of p1 and the gate and the precharge pfet can follow them. The precharge pfet is twice the input switch, so that it refills top while the gate takes its charge at the start of p1.
+
+| device | from, to | gate | width/length, um |
 |---|---|---|---|
-| XS, input switch | in, out | gate | 4.20 |
-| XC, bootstrap capacitor | top, bottom | | 10.92 square |
-| XB, bottom follower | bottom, in | gate | 2.10 |
-| XPC, precharge pfet | top, vdd | gate | 1.05 |
-| XPS, pass pfet | top, gate | pgate | 1.05 |
-| XT, tie pfet | pgate, top | gate | 0.42 |
-| XF, follow nfet | pgate, bottom | clk | 1.05 |
-| XL, lift pfet | pgate, vdd | clk | 0.42 |
-| XG, guard nfet | gate, guard | vdd | 1.05 |
-| XD, discharge nfet | guard, vss | clkb | 1.05 |
-| XBG, ground nfet | bottom, vss | clkb | 1.05 |
+| XS, input switch | in, out | gate | 4.20/0.15 |
+| XC, bootstrap capacitor | top, bottom | | 15.91 square |
+| XB, bottom follower | bottom, in | gate | 2.10/0.15 |
+| XPC, precharge pfet | top, vdd | gate | 8.40/0.15 |
+| XPS, pass pfet | top, gate | pgate | 1.05/0.15 |
+| XT, tie pfet | pgate, top | gate | 0.42/0.15 |
+| XF, follow nfet | pgate, bottom | clk | 1.05/0.15 |
+| XR, relay nfet | pgate, bottom | gate | 1.05/0.15 |
+| XL, lift pfet | pgate, vdd | clk | 1.05/0.15 |
+| XG, guard nfet (low threshold) | gate, guard | vdd | 4.20/0.15 |
+| XD, discharge nfet | guard, vss | clkb | 0.42/0.50 |
+| XBG, ground nfet | bottom, vss | clkb | 0.42/0.50 |
 
-Every length is 0.15 um. The widths other than the input switch's are shares of it, set in the sizer (sizer/clock.tcl), which also uses them to find the node that the capacitor shares its charge with. Test netlist-3.1 computes that node again from the generated netlist.
+The widths other than the input switch's are shares of it, set in the sizer (sizer/clock.tcl) with the lengths and the low-threshold list, and the sizer uses them to find the node that the capacitor shares its charge with. Test netlist-3.1 computes that node again from the generated netlist.
 
 ## Sizes
 
@@ -64,8 +67,8 @@ Every length is 0.15 um. The widths other than the input switch's are shares of 
 | input switch | 4.20/0.15 um | input_min_width |
 | bottom-plate and summing switches | 4.45/0.15 um | settling at ss_hot, vcms 0.70 V |
 | reference gates | nfet 3.81/0.15 um, pfet 14.94/0.15 um | settling at ss_cold, vrefp |
-| bootstrap capacitor | 10.92 um square, 214.4 fF at ff_hot | 90 % of VDD on the gate at ff_hot, with the extracted boot-node wiring (doc/sizer.md) |
-| clock buffer | nfet 1.00 and 2.00 um, pfet 2.50 and 5.00 um | the sizer's 2 um driver |
+| bootstrap capacitor | 15.91 um square, 453.7 fF at ff_hot | 90 % of VDD on the gate at ff_hot, with the extracted boot-node wiring (doc/sizer.md) |
+| clock buffer | nfet 2.00 and 4.00 um, pfet 5.00 and 10.00 um | the sizer's 4 um driver |
 | bottom-plate delay | 0.7 ns | turn-off at ff_hot and 0.5 ns of skew |
 
 The sizer and its rules are described in doc/sizer.md.
@@ -168,15 +171,15 @@ Each sub-cell is a Magic Tcl script under layout/ that reads design/sizes.tcl an
 
 | cell | in the sampler | devices | width × height, um | area, um² | wiring, fF |
 |---|---|---|---|---|---|
-| clkbuf | 5 | 2 nfets, 2 pfets | 8.40 × 13.37 | 112.31 | 11.31 |
-| bootswitch | 2 | 7 nfets, 4 pfets, 1 MIM | 15.30 × 18.19 | 278.31 | 39.46 |
+| clkbuf | 5 | 2 nfets, 2 pfets | 8.40 × 20.37 | 171.11 | 17.56 |
+| bootswitch | 2 | 8 nfets, 4 pfets, 1 MIM | 20.32 × 22.56 | 458.32 | 68.36 |
 | refswitch | 4 | 1 nfet, 1 pfet | 4.25 × 24.32 | 103.36 | 16.77 |
 | islandswitch | 2 | 2 nfets | 6.40 × 7.31 | 46.78 | 4.74 |
 | caparray | 1 | 8 MIM units and 16 dummy units | 112.00 × 84.36 | 9448.32 | 369.24 |
 
-Areas and wiring are the figures of `signoff run signoff/subcells.toml` on 4f7c9a0, and the sub-cells add up to 11 084 um² before the top-level wiring and the guard ring. Pictures of each cell, made from the GDS by doc/pictures/layout_png.py (`make pictures`), are in doc/pictures/.
+Areas and wiring are the figures of `signoff run signoff/subcells.toml` on the working tree of the stress repair (refswitch, islandswitch and caparray as on 4f7c9a0), and the sub-cells add up to 11 728 um² before the top-level wiring and the guard ring. Pictures of each cell, made from the GDS by doc/pictures/layout_png.py (`make pictures`), are in doc/pictures/.
 
-In clkbuf the nfets sit in a row on the vss rail and the pfets in a row under the vdd rail, and the gates are joined across the gap between the rows. The bootswitch places its six nfets in a row on the vss rail and its pfets in a row above them, with the capacitor over the pfet row. The tie, pass and precharge pfets share one n-well tied to top, and the lift pfet has a vdd well of its own 2.7 um away. The input switch's in and out leave on opposite sides, apart from the boot node. In the pex netlist net top carries 17.19 fF and net gate 3.71 fF, of which 10.8 fF is the capacitor's own plate-to-plate and plate-to-substrate term (the generator's capacitor extracted alone) and about 2.2 fF the top well (its 18.46 um² at Magic's 120 aF/um²). That leaves about 5.4 fF of drawn wiring on the boot node against the sizer's allowance of 5 fF (sizer/clock.tcl). The sizer does not count the well or the capacitor's own parasitic yet.
+In clkbuf the nfets sit in a row on the vss rail and the pfets in a row under the vdd rail, and the gates are joined across the gap between the rows. The bootswitch places its nfets in a row on the vss rail, the tall ones (switch, follower, guard) on the left, and the relay nfet last, its ring merged with the follow nfet's. The tall precharge pfet stands on the rail at the right end, the tie and pass pfets share its well in a row over the short nfets, and the lift pfet has a vdd well of its own at the row's left end. The capacitor lies over both rows left of the precharge pfet, and a stack on the precharge strap meets its top plate. Each device's ring follows its own length, so the 0.5 um discharge and ground nfets take wider columns. The script reads the low-threshold list of the sizes and draws the guard nfet as the kit's nfet_01v8_lvt. The extracted boot node carries 17.08 fF of wiring (design/parasitics.tcl), most of it the larger top well under the precharge pfet.
 
 ## Capacitor array
 
@@ -218,7 +221,7 @@ The array sits in the middle. The switches of side p stand in a column at its ri
 
 A 0.8 um ring of p+ tap with its contacts, li and met1 closes round the whole cell and carries the vss port. Each pfet sits in its own n-tap ring from the generator, tied to its well's net, inside its sub-cell. checks/guard_ring.py (`make guard-ring`, run before `make signoff`) reads the built GDS with KLayout and passes only if the outermost p+ tap is a closed ring of tap under p+ implant outside any n-well, with licon, li, mcon and met1, joined to a vss label, and if every MOS gate, capm and n-well of the cell lies inside it. On the built sampler it finds all 96 of them inside (52 gates, 26 capm, 18 n-wells). Its 51 tests in tests/checks/guard_ring.test draw small cells from the fixtures in tests/cases/guard_ring/ with tests/checks/ring_case.py: a cell that passes, a failing case for each defect (a gap, the ring on another net or on none, a gate, a capm or an n-well outside, an n+ or unimplanted ring), cases a grid step inside and past each edge, and unreadable inputs, which exit 2. The check matches the net by its label, so a short between vss and another net through the ring is left to LVS. A ring with an outside notch larger than its hole would be reported open, which fails safe.
 
-The cell is 197.56 × 110.23 um, 21 777 um², against the stretch row of 15 000 um², which it misses. The sub-cells take 11 084 um² of it. The corner above side p's column and the one below side n's are mostly empty, because the array's exits sit low on side p and high on side n.
+The cell is 222.84 × 117.23 um, 26 124 um², against the stretch row of 15 000 um², which it misses. The sub-cells take 11 728 um² of it. The phase lines stand 2.1 um apart in the trunks and 1.5 um in the bus, and no line runs beside one that switches on the same edge (order s1b, s2p, s1e, s2n, s1, s2pb, s2e, s2nb). At 0.9 and 0.8 um, with s1 beside s1b, the two carried 20 fF between them and the clock buffers' outputs overshot the rails by up to 0.18 V. The corner above side p's column and the one below side n's are mostly empty, because the array's exits sit low on side p and high on side n.
 
 | net | wiring, fF |
 |---|---|
@@ -228,7 +231,7 @@ The cell is 197.56 × 110.23 um, 21 777 um², against the stretch row of 15 000 
 | xip_gate, xin_gate | 3.73 |
 | sump, sumn | 5.70, 5.54 |
 
-The figures are the sums of the capacitors on each net in the netlist of `signoff extract signoff/sampler.toml sampler` on the committed layout. The two sides are equal but for the summing nodes, whose trunk crossings differ (6 phase lines on side p, 2 on side n). The sizer takes the boot node's and the floating pairs' wiring from the same netlist (doc/sizer.md, Wiring from the layout), which moved the bootstrap capacitor from 10.14 to 10.92 um.
+The figures are the sums of the capacitors on each net in the netlist of `signoff extract signoff/sampler.toml sampler` on the committed layout. The two sides are equal but for the summing nodes, whose trunk crossings differ (6 phase lines on side p, 2 on side n). The sizer takes the boot node's and the floating pairs' wiring from the same netlist (doc/sizer.md, Wiring from the layout), which moved the bootstrap capacitor from 10.14 to 10.92 um, and for the repaired cell from 14.45 to 15.91 um.
 
 ![sampler](pictures/sampler.png)
 
@@ -248,6 +251,30 @@ The figures are the sums of the capacitors on each net in the netlist of `signof
 
 Every binding row is met at every corner after extraction, the SFDR by 31 dB at ss_hot, and the SFDR stretch row of 85 dB too. The extracted SFDR lies 0.4 to 2.4 dB above the schematic's of 5fee528, whose bootstrap capacitor was 10.14 um. The cause of the difference was not traced. The worst settling figure is again the reference run at ff_hot, where the gate drive sags over the long track window. The extracted Cs is 4.6 % over the drawn one (Magic's count under the units), and the benches divide by the gain they measure, so none of these figures moves with it.
 
+### After the stress repair
+
+The repaired bootstrap cell, the stronger clock buffers and the spaced phase lines (see Device stress) changed every extracted figure a little. The figures below are from `signoff run signoff/sampler.toml` on the working tree of the stress repair, before its commit. The offset columns give mean − 3 sigma and mean + 3 sigma of the 40 mismatch samples of each corner.
+
+| corner | sfdr_db | pedestal_uv | settling_uv | droop_uv | offset, mean − 3 sigma, mV | offset, mean + 3 sigma, mV |
+|---|---|---|---|---|---|---|
+| tt | 109.79 | 0.536 | 0.060 | 0.046 | −0.0339 | 0.0283 |
+| tt_cold | 111.89 | 0.451 | 0.100 | 0.054 | −0.0358 | 0.0299 |
+| tt_hot | 109.11 | 0.530 | 0.028 | 0.234 | −0.0310 | 0.0268 |
+| ss_cold | 109.27 | 0.451 | 0.055 | 0.045 | −0.0344 | 0.0291 |
+| ss_hot | 106.21 | 0.520 | 0.133 | 0.149 | −0.0298 | 0.0251 |
+| ff_cold | 116.43 | 0.690 | 0.306 | 0.041 | −0.0350 | 0.0287 |
+| ff_hot | 111.18 | 0.643 | 1.096 | 0.182 | −0.0332 | 0.0305 |
+
+| row | limit | worst before | worst after |
+|---|---|---|---|
+| sfdr_db | 75 dB min | 106.12 dB, ss_hot | 106.21 dB, ss_hot |
+| pedestal_uv | 200 uV max | 0.633 uV, ff_hot | 0.690 uV, ff_cold |
+| settling_uv | 50 uV max | 2.738 uV, ff_hot | 1.096 uV, ff_hot |
+| droop_uv | 50 uV max | 0.615 uV, ff_hot | 0.234 uV, tt_hot |
+| offset_mv | ±1 mV | −0.0354 mV, ff_cold | −0.0358 mV, tt_cold |
+
+Every binding row is still met at every corner. The settling and droop figures fell, and the cause was not traced.
+
 ## Circuit faults
 
 Each fault is a [[fault]] entry of signoff/sampler.toml with a patch in tests/faults/ that says it is a deliberate test bug. The two on design/sizes.tcl are followed by `make cells layout`, so the row judges the extracted netlist of the redrawn cell. Both redrawn layouts are clean in DRC and LVS (`signoff run --only drc,lvs` on a patched copy with the bootswitch and sampler cells), which the faults check itself does not run. A first draw of the narrow input switch shorted its gate to the input, and the first small capacitor left its lower plate open, which caught both faults for the wrong reason. The bootswitch script now keeps the input bar under a narrow switch's gate contact and joins a small capacitor's plate to its riser.
@@ -257,8 +284,13 @@ Each fault is a [[fault]] entry of signoff/sampler.toml with a patch in tests/fa
 | early and late phases swapped | pedestal_uv, 200 uV max | 6.53, 9.19, 4.96, 7.38, 3.32, 5.28, 7.51 uV | not caught |
 | bootstrap capacitor a tenth (3.35 um) | sfdr_db, 75 dB min | 24.11, 20.59, 32.49, 22.42, 38.54, 16.49, 27.30 dB | caught at every corner |
 | input switch a tenth (0.42 um) | settling_uv, 50 uV max | 4.58, 0.39, 49.72, 31.80, 1248.67, 0.30, 1.21 uV | caught at ss_hot |
+| after the stress repair: early and late phases swapped | pedestal_uv, 200 uV max | 5.14, 10.02, 16.24, 12.11, 5.93, 5.60, 58.21 uV | not caught |
+| after the stress repair: bootstrap capacitor a tenth (4.93 um) | sfdr_db, 75 dB min | 57.36, 52.33, 59.54, 56.51, 62.99, 47.13, 49.23 dB | caught at every corner |
+| after the stress repair: input switch a tenth (0.42 um) | settling_uv, 50 uV max | 3.35, 0.25, 40.63, 23.72, 1060.86, 0.20, 0.45 uV | caught at ss_hot |
 
-The phase swap moves the pedestal from under 1 uV to 3.3 to 9.2 uV, far under its limit, as review finding DR8 expects. Once the input switch opens before the bottom-plate switch, its channel charge reaches the island, but the bootstrapped gate drive keeps that charge nearly linear in the input, so it leaves the fitted line almost unchanged. The fault keeps its entry and the design is left as it is. It stands as sampler:faults:phase_swap in signoff/pending with these figures, so the release stays held. The input-width fault is caught only at ss_hot, as the planning runs put it, and comes within 0.3 uV of the limit at tt_hot. By the sizer's charge-sharing rule with the extracted node (23.8 fF at ff_hot), a tenth of the bootstrap capacitor keeps about 0.47 of VDD across the gate, so the switch nearly opens at the top of the range, and the SFDR falls to 16 to 39 dB. The gate drive itself was not printed in that run.
+The first three lines are from the run on 3a61559 and the last three from the run of the stress repair named under Results after extraction.
+
+The phase swap moves the pedestal from under 1 uV to 3.3 to 9.2 uV, and after the stress repair to 5.1 to 58.2 uV, far under its limit, as review finding DR8 expects. Once the input switch opens before the bottom-plate switch, its channel charge reaches the island, but the bootstrapped gate drive keeps that charge nearly linear in the input, so it leaves the fitted line almost unchanged. The fault keeps its entry and the design is left as it is. It stands as sampler:faults:phase_swap in signoff/pending with these figures, so the release stays held. The input-width fault is caught only at ss_hot, as the planning runs put it, and came within 0.3 uV of the limit at tt_hot (40.6 uV after the repair). By the sizer's charge-sharing rule with the extracted node (23.8 fF at ff_hot), a tenth of the bootstrap capacitor keeps about 0.47 of VDD across the gate, so the switch nearly opens at the top of the range, and the SFDR falls to 16 to 39 dB. The gate drive itself was not printed in that run.
 
 ## Device stress
 
@@ -271,7 +303,11 @@ The stress bench (benches/stress/stress.tcl, a command bench of signoff/sampler.
 
 Source and drain swap with the sign of V_DS, so |V_DS|, |V_GS| and |V_GD| are held to 1.95 V, and V_BS is taken from the lower diffusion of an nfet and the upper one of a pfet. Gate to bulk is printed as V_GB and not judged, because an inverted channel shields the oxide. The row stress_ns (0 ns at most) takes the longest time any device spends outside the range in one period. Tests stress-1.1 onwards plant devices just past and just inside each bound in records typed out by tests/cases/stress/make_cases.tcl, rank two devices in both orders, read a pfet's signs, and fail on a garbled, short or missing record and on an extracted device with no schematic partner.
 
-The worst devices of `signoff sim signoff/sampler.toml stress` at each corner on the committed layout are given below (V, and ns outside in one period).
+The low-threshold guard nfet (sky130_fd_pr__nfet_01v8_lvt) is judged against the same range, which the same documentation gives in section 1.8V low-VT NMOS FET.
+
+### Before the repair
+
+The worst devices of `signoff sim signoff/sampler.toml stress` at each corner on the layout of 701e924 are given below (V, and ns outside in one period).
 
 | corner | device | V_GS | V_GD | V_DS | V_BS | V_GB | outside, ns |
 |---|---|---|---|---|---|---|---|
@@ -283,8 +319,47 @@ The worst devices of `signoff sim signoff/sampler.toml stress` at each corner on
 | ff_hot | XIP/XPC | −1.9124 | −1.8189 | −1.0655 | −0.3161 | −1.9124 | 0.793 |
 | ff_hot | XK2N/XN2 | 1.9892 | −1.9415 | 1.8147 | 0.1023 | 1.9269 | 0.204 |
 
-Going into hold, the top plate of each bootstrap cell dips to 1.49 V for about 0.73 ns before the precharge pfet XPC pulls it back to vdd, and the vdd diffusion of XPC is then forward biased into its top-tied well. The guard nfet XG carries up to 2.14 V from the boosted gate to the guard node at ss_cold as the gate discharges, and the inner nodes of the clock buffers overshoot the rails by 0.10 to 0.14 V at the 0.2 ns edges of the bench's clocks. The input switch and bottom follower see up to 2.93 V from gate to bulk, which is not judged. The row fails at all three corners and stands in signoff/pending with these figures. The repair of the bootstrap cell, and of the buffers if their overshoot is not the stimulus's, is not built yet.
+Three faults put the devices outside. The top plate dipped to 1.49 V at the edges of p1, because the lower plate floats between the ground nfet's opening and the bottom follower's closing, and the charge that the gate draws moves both plates down. The vdd diffusion of the precharge pfet XPC was then forward biased into its top-tied well. The guard nfet XG starts to conduct only when its source has fallen about 0.95 V below VDD, with the gate still near 2.95 V, so it carried up to 2.14 V. The phase lines ran 0.5 um apart, s1 beside s1b, and the buffer outputs overshot the rails by up to 0.18 V.
+
+### Repair
+
+The repair keeps the Abo and Gray cell and changes the sizer's shares, one device and the clock wiring, so that the netlist and the layout are typed out again from the sizes.
+
+| change | what it mends |
+|---|---|
+| precharge pfet 1.05 to 8.40 um | refills top while the gate takes its charge at the start of p1 |
+| guard nfet 1.05 um to a 4.20 um low-threshold nfet | conducts with its source near VDD − 0.5 V, so V_DS stays under 1.95 V |
+| discharge and ground nfets 1.05/0.15 to 0.42/0.50 um | the guard node and bottom fall slowly at the end of p1 |
+| lift pfet 0.42 to 1.05 um | pgate rises soon enough to open the pass pfet at the end of p1 |
+| relay nfet XR added, pgate to bottom, gated by the switch gate | pgate follows inputs past the follow nfet's threshold, so the pass pfet stays under 1.95 V |
+| clock buffers twice as wide, the driver 4 um | stiffer phase nodes |
+| phase lines 2.1 and 1.5 um apart, reordered | no line beside one that switches on the same edge |
+
+The bootstrap capacitor followed the larger node, from 10.92 to 15.91 um with the extracted wiring.
+
+The changes were found on the schematic with the wiring capacitors of the extracted layout of 701e924 added, one ngspice run per case, at ss_cold, ff_cold and ff_hot. That netlist gave 0.943 ns at ss_cold against 0.944 ns on the extracted cell. The low-threshold precharge attempt, and the check of the adopted cell before it was drawn, took the phase lines' coupling capacitors at a third, to stand for the spaced lines. The attempts on the precharge pfet's forward bias, which is what remains, were these (worst V_BS of XPC and the worst time outside at ss_cold, ff_cold and ff_hot, over the variants of each attempt):
+
+| attempt | XPC V_BS | outside, ns | kept |
+|---|---|---|---|
+| shares only: precharge 4.2 or 8.4 um, weak long discharge and ground nfets, wider guard | −0.16 to −0.21 V | 0.11 to 0.32, 0.10 to 0.27, 0.09 to 0.25 | yes, at 8.4 um |
+| ground nfet gated from pgate, so bottom stays grounded until pgate falls | −0.21 V | 0.27 to 0.45, 0.22 to 0.38, 0.24 to 0.39 | no |
+| nfet precharge driven by a clock doubler (two nfets, two 4 um MIMs) | none, but the tie pfet at −0.10 to −0.21 V and V_GS −2.07 V | 0.27 to 1.67, 0.67 to 1.57, 0.39 to 1.01 | no |
+| an nfet on clk from bottom to in, to anchor bottom at the start of p1 | −0.20 to −0.41 V, and V_GS up to −2.19 V as top overshoots | 0.19 to 1.48, 0.17 to 1.15, 0.09 to 1.19 | no |
+| low-threshold precharge pfet (8.4/0.35 um, the kit's least length) | clean at ss_cold and ff_cold, −0.20 V at ff_hot | 0.03, 0.03, 0.32 (the 0.03 a clock buffer) | no |
+| guard nfet gated from top with a second nfet under it | — | 94 ns, the guard node sits at 2.25 V over the substrate | no |
+
+### After the repair
+
+`signoff run signoff/sampler.toml` on the working tree of the stress repair, before its commit, gave these worst devices.
+
+| corner | device | V_GS | V_GD | V_DS | V_BS | V_GB | outside, ns |
+|---|---|---|---|---|---|---|---|
+| ss_cold | XIN/XPC | −1.8619 | −1.8224 | −1.1805 | −0.1319 | −1.8619 | 0.096 |
+| ff_cold | XIP/XPC | −1.8581 | −1.8201 | −1.1439 | −0.1002 | −1.8581 | 0.001 |
+| ff_hot | XK1/XN2 | 1.8954 | 1.8843 | 1.8342 | 0.0458 | 1.8843 | 0 |
+
+Only the precharge pfet leaves the range. At the start of p1 at ss_cold, top dips to about 1.67 V for 0.10 ns while the gate draws its charge and bottom still floats, and the pfet's vdd diffusion is forward biased by 0.13 V against the kit's 0.1 V. A 0.13 V forward bias is far under a junction's turn-on, but it is outside the documented range, so the row stress_ns stays unmet and stands in signoff/pending with borsamp:miss:stress. The guard nfet's V_DS fell from 2.14 to under 1.95 V, and no clock-buffer device is outside. The input switch and bottom follower still see up to 2.9 V from gate to bulk, which is not judged.
 
 ## Not built yet
 
-The repair of the bootstrap cell against the stress row, the sampler's views (symbol, LEF, Verilog-A model and datasheet) and the modulator bench are not built yet. Each stands in signoff/pending.
+The sampler's views (symbol, LEF, Verilog-A model and datasheet) and the modulator bench are not built yet. Each stands in signoff/pending.

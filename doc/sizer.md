@@ -46,11 +46,24 @@ Half the input switch's channel charge, W L Cox (0.9 VDD − Vth(Vin)), must not
 
 ## Bottom-plate delay and clocks
 
-The early phase's last buffer stage is an nfet of 2 um, as the clock buffer of the netlist draws it, at full gate drive and in saturation. It discharges the gates of both sides' bottom-plate switches (channel and both overlaps) and 10 fF of wiring from VDD to vcms plus the switch threshold, after half of the 0.2 ns input edge. The delay between the early and late falling edges is the slowest turn-off time over the corners plus 0.5 ns for skew between the two buffer chains, rounded up to 0.1 ns. It is written into the clock table of design/sizes.tcl.
+The early phase's last buffer stage is an nfet of 4 um, as the clock buffer of the netlist draws it, at full gate drive and in saturation. It discharges the gates of both sides' bottom-plate switches (channel and both overlaps) and 10 fF of wiring from VDD to vcms plus the switch threshold, after half of the 0.2 ns input edge. The delay between the early and late falling edges is the slowest turn-off time over the corners plus 0.5 ns for skew between the two buffer chains, rounded up to 0.1 ns. It is written into the clock table of design/sizes.tcl.
 
 ## Bootstrap capacitor
 
-The capacitor shares its charge with what the bootstrap cell of cells/sampler.spice puts on the boot node, the capacitor's upper plate joined to the switch gate while the switch is on. That is the gate (channel and both overlaps) of the input switch, of the bottom-plate follower and of the three pfets in the upper plate's well, the junctions of the guard nfet's drain and of the two pfet diffusions that lie off the node, every junction at zero bias, and the wiring of the node, 5 fF until the layout is extracted. The cell's other devices are sized as a share of the input switch's width, never under the kit's least width, and the sizes file lists them. Test netlist-3.1 computes the node again from the generated netlist at every corner. It is the least square MIM that keeps 90 % of VDD across gate and source at every corner, never under the kit's 2 um side, and the gate drive at that size is reported with it. A capacitor past the 30 um side that the kit's generator draws is refused.
+The capacitor shares its charge with what the bootstrap cell of cells/sampler.spice puts on the boot node, the capacitor's upper plate joined to the switch gate while the switch is on. That is the gate (channel and both overlaps) of the input switch, of the bottom-plate follower, of the relay nfet and of the three pfets in the upper plate's well, the junctions of the guard nfet's drain and of the two pfet diffusions that lie off the node, every junction at zero bias, and the wiring of the node, 5 fF until the layout is extracted. The cell's other devices are sized as a share of the input switch's width, never under the kit's least width, and the sizes file lists their widths and lengths.
+
+The shares keep every device of the cell inside the kit's operating range, as the stress bench measures it (doc/sampler.md, Device stress).
+
+| device | share of the input switch | length | reason |
+|---|---|---|---|
+| bottom (XB) | 0.5 | 0.15 um | |
+| precharge (XPC) | 2.0 | 0.15 um | refills the upper plate while the gate takes its charge at the start of p1 |
+| pass (XPS), follow (XF), relay (XR), lift (XL) | 0.25 | 0.15 um | the lift pfet raises pgate soon enough to open the pass pfet at the end of p1 |
+| tie (XT) | least | 0.15 um | |
+| guard (XG) | 1.0 | 0.15 um | carries the gate's charge with its source near VDD − Vth |
+| discharge (XD), ground (XBG) | least | 0.5 um | the guard node and the lower plate fall slowly at the end of p1 |
+
+Note that the precharge pfet is on during the first part of p1, so the gate drive at low inputs lies above the charge-sharing figure (test bootstrap-1.1, a listed miss). Test netlist-3.1 computes the node again from the generated netlist at every corner. It is the least square MIM that keeps 90 % of VDD across gate and source at every corner, never under the kit's 2 um side, and the gate drive at that size is reported with it. A capacitor past the 30 um side that the kit's generator draws is refused.
 
 
 ## Wiring from the layout
@@ -59,10 +72,10 @@ The capacitor shares its charge with what the bootstrap cell of cells/sampler.sp
 
 | wiring | allowance | extracted | effect |
 |---|---|---|---|
-| boot node | 5 fF | 8.25 fF (xin) | bootstrap capacitor 10.14 to 10.92 um square, 214.4 fF at ff_hot |
-| floating pair | none | 57.59 fF (side p) | floating-node step 0.131 to 0.033 V at ff_hot, input 0.5 V |
+| boot node | 5 fF | 17.08 fF (xin) | bootstrap capacitor 14.45 to 15.91 um square, 453.7 fF at ff_hot |
+| floating pair | none | 57.75 fF (side p) | floating-node step 0.131 to 0.033 V at ff_hot, input 0.5 V |
 
-The extracted figures are from `make parasitics` on the layout drawn from the committed sizes. Two rounds were needed: the first gave 8.17 fF and 10.90 um, the second 8.25 fF and 10.92 um, and a third gave the same. Note that Magic counts part of the bootstrap capacitor's own field (met4 over its top plate to the met3 under it) as wiring from top to bottom, which is left out here, and its top plate to the substrate, which is kept.
+The extracted figures are from `make parasitics` on the layout drawn from the committed sizes. For the bootstrap cell of the stress repair, the first round gave 16.90 fF and 15.89 um and the second 17.11 fF and 15.92 um. Moving the top channel of the sampler clear of the larger capacitor then gave 17.08 fF and 15.91 um, and two more rounds gave the same. Most of the rise from the earlier 8.25 fF is the larger top well under the 8.4 um precharge pfet and the longer wiring of the larger cell. Note that Magic counts part of the bootstrap capacitor's own field (met4 over its top plate to the met3 under it) as wiring from top to bottom, which is left out here, and its top plate to the substrate, which is kept.
 ## Pedestal and alternatives
 
 The pedestal of an nfet opening onto Cs is the half channel charge W L Cox (VH − Vth − Vin)/(2 Cs), with Vth the model's threshold at the corner and at the input's source-bulk voltage, and the overlap feedthrough Cov W (VH − VL)/(Cs + Cov W). The fitted pair gives the on-resistance only. A level at which the fitted overdrive meets the floor but the model's threshold is not reached is refused. The time constant is the on-resistance times Cs and the switch's junction at the held node, and the figure of merit is the time constant times the pedestal.
