@@ -49,34 +49,43 @@ proc ::netlist::bootswitch {input bootstrap} {
     set l [dict get $input l]
     set w [dict get $bootstrap devices]
     if {![dict exists $bootstrap lengths]} {
-        error "netlist: the bootstrap record has no lengths; make size types them out"
+        error "the bootstrap record has no lengths; make size types them out"
     }
     if {![dict exists $bootstrap lvt]} {
-        error "netlist: the bootstrap record has no lvt list; make size types it out"
+        error "the bootstrap record has no lvt list; make size types it out"
     }
     set lengths [dict get $bootstrap lengths]
     set lvt [dict get $bootstrap lvt]
     set device {{name} {
         upvar 1 w w lengths lengths
         if {![dict exists $w $name] || ![dict exists $lengths $name]} {
-            error "netlist: the bootstrap record has no width or length for $name"
+            error "the bootstrap record has no width or length for $name"
         }
         list [dict get $w $name] [dict get $lengths $name]
     }}
-    set guard [expr {"guard" in $lvt ? "nlvt" : "n"}]
+    set kind {{type name} {
+        upvar 1 lvt lvt
+        if {$name ni $lvt} {
+            return $type
+        }
+        if {$type ne "n"} {
+            error "$name is listed as lvt, which only an nfet can be here"
+        }
+        return nlvt
+    }}
     return [list ".subckt bootswitch in out clk clkb vdd vss" \
                 [mos XS n in gate out vss [dict get $input w] $l] \
                 [mim XC top bottom [dict get $bootstrap side]] \
-                [mos XB n bottom gate in vss {*}[apply $device bottom]] \
-                [mos XPC p top gate vdd top {*}[apply $device precharge]] \
-                [mos XPS p top pgate gate top {*}[apply $device pass]] \
-                [mos XT p pgate gate top top {*}[apply $device tie]] \
-                [mos XF n pgate clk bottom vss {*}[apply $device follow]] \
-                [mos XR n pgate gate bottom vss {*}[apply $device relay]] \
-                [mos XL p pgate clk vdd vdd {*}[apply $device lift]] \
-                [mos XG $guard gate vdd guard vss {*}[apply $device guard]] \
-                [mos XD n guard clkb vss vss {*}[apply $device discharge]] \
-                [mos XBG n bottom clkb vss vss {*}[apply $device ground]] \
+                [mos XB [apply $kind n bottom] bottom gate in vss {*}[apply $device bottom]] \
+                [mos XPC [apply $kind p precharge] top gate vdd top {*}[apply $device precharge]] \
+                [mos XPS [apply $kind p pass] top pgate gate top {*}[apply $device pass]] \
+                [mos XT [apply $kind p tie] pgate gate top top {*}[apply $device tie]] \
+                [mos XF [apply $kind n follow] pgate clk bottom vss {*}[apply $device follow]] \
+                [mos XR [apply $kind n relay] pgate gate bottom vss {*}[apply $device relay]] \
+                [mos XL [apply $kind p lift] pgate clk vdd vdd {*}[apply $device lift]] \
+                [mos XG [apply $kind n guard] gate vdd guard vss {*}[apply $device guard]] \
+                [mos XD [apply $kind n discharge] guard clkb vss vss {*}[apply $device discharge]] \
+                [mos XBG [apply $kind n ground] bottom clkb vss vss {*}[apply $device ground]] \
                 ".ends bootswitch"]
 }
 

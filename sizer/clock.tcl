@@ -17,23 +17,15 @@ namespace eval ::borsamp {
     # channel, or a junction from another node into the upper plate's well or
     # the substrate.
     #
-    # the shares keep every device inside the kit's operating range (the
-    # stress bench, review finding DR12). the precharge pfet is twice the
-    # input switch, so that it refills the upper plate while the gate takes
-    # its charge at the start of p1. the guard nfet is as wide as the input
-    # switch and the discharge nfet is the least and 0.5 um long, so that the
-    # guard node falls slowly enough at the end of p1 for the gate to follow
-    # it. the ground nfet is the least and 0.5 um long, so that the lower
-    # plate falls no faster than the precharge pfet can hold the upper plate
-    # at vdd. the lift pfet is a quarter of the input switch, so that pgate
-    # rises soon enough at the end of p1 to open the pass pfet. the guard
-    # nfet is a low-threshold device (lvt), which conducts with its source
-    # some 0.3 V higher, so that the boosted gate never puts more than the
-    # kit's 1.95 V across it; its junction is taken as the standard nfet's,
-    # because the two differ only in the threshold implant. the relay
-    # nfet, gated by the switch gate, carries an input above the follow
-    # nfet's threshold on to pgate, which holds the pass pfet's gate within
-    # the range at the top of the input.
+    # the shares keep every device inside the kit's operating range (review
+    # finding DR12). the wide precharge pfet refills the upper plate while the
+    # gate takes its charge at the start of p1. the long discharge and ground
+    # nfets let the guard node and the lower plate fall slowly enough at the
+    # end of p1 for the gate and the upper plate to follow. the guard nfet is
+    # low-threshold, so it conducts with its source higher and never carries
+    # more than 1.95 V; its junction is taken as the standard nfet's, as the
+    # two differ only in the threshold implant. the relay nfet carries inputs
+    # past the follow nfet's threshold on to pgate.
     variable boot_cell {
         bottom    {type n width 0.5  boot gate}
         precharge {type p width 2.0  boot {gate junction}}
@@ -145,11 +137,11 @@ proc ::borsamp::boot_node {constants w {wiring ""}} {
     set node [expr {[gate_load [device_constants $constants n $switch_length] $w $switch_length] + $wiring}]
     set lengths [boot_lengths]
     dict for {name width} [boot_widths $w] {
-        set type [dict get $boot_cell $name type]
-        set length [dict get $lengths $name]
         if {[dict get $boot_cell $name boot] eq ""} {
             continue
         }
+        set type [dict get $boot_cell $name type]
+        set length [dict get $lengths $name]
         set device [device_constants $constants $type $length]
         foreach part [dict get $boot_cell $name boot] {
             switch -- $part {

@@ -47,6 +47,28 @@ test netlist-1.5 {sizes with a field missing stop the generator} -body {
     list $status $output
 } -match glob -result {1 {netlist: *buffer*}}
 
+test netlist-1.8 {a bootstrap record without lengths stops the generator} -body {
+    set text [string map {" lengths \{" " spans \{"} [read_file [file join $root design sizes.tcl]]]
+    set bad [write_text [file join $folder no_lengths.tcl] $text]
+    lassign [run_tclsh $generator $bad [file join $folder no_lengths.spice]] status output
+    list $status $output
+} -result {1 {netlist: the bootstrap record has no lengths; make size types them out}}
+
+test netlist-1.9 {a pfet on the bootstrap record's lvt list stops the generator} -body {
+    set text [string map {" lvt \{guard\}" " lvt \{guard lift\}"} [read_file [file join $root design sizes.tcl]]]
+    set bad [write_text [file join $folder lvt_pfet.tcl] $text]
+    lassign [run_tclsh $generator $bad [file join $folder lvt_pfet.spice]] status output
+    list $status $output
+} -result {1 {netlist: lift is listed as lvt, which only an nfet can be here}}
+
+test netlist-1.10 {an nfet on the lvt list is drawn as the kit's low-threshold nfet} -body {
+    set text [string map {" lvt \{guard\}" " lvt \{guard follow\}"} [read_file [file join $root design sizes.tcl]]]
+    set changed [write_text [file join $folder lvt_follow.tcl] $text]
+    set out [file join $folder lvt_follow.spice]
+    lassign [run_tclsh $generator $changed $out] status output
+    list $status [regexp -all -line {^X(F|G) .* sky130_fd_pr__nfet_01v8_lvt } [read_file $out]]
+} -result {0 2}
+
 test netlist-1.6 {a garbled sizes file stops the parameter generator} -body {
     set bad [write_text [file join $folder garbled.tcl] "set sizes \{cs \{units 4\n"]
     run_tclsh $parameters $bad [file join $folder garbled.sp]
