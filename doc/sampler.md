@@ -40,7 +40,7 @@ Every phase input goes through its own clkbuf, so each switch gate sees a drawn 
 
 The bootstrap cell is of the Abo and Gray kind. While p1 is low, the capacitor's lower plate (bottom) is grounded, its upper plate (top) is charged to VDD through a pfet whose gate is the switch gate, and the switch gate is discharged through a guard nfet (gate at VDD) in series with the discharge nfet. When p1 rises, the pass pfet joins top to the switch gate and the bottom follower joins bottom to the input, so the gate rides at the input plus the capacitor's share of VDD. The pass pfet's gate (pgate) follows bottom while p1 is high, through the follow nfet and, above that nfet's threshold, the relay nfet, whose gate is the switch gate. While p1 is low pgate is lifted to VDD, or tied to top by the tie pfet. The three pfets whose diffusions reach top sit in an n-well tied to top, which is the highest node of the cell while the switch is on.
 
-The shares of the cell were set against the kit's operating range (see Device stress). The guard nfet is the kit's low-threshold nfet, so it starts to carry the gate's charge with its source about 0.3 V higher and never has more than 1.95 V across it. The discharge and ground nfets are narrow and 0.5 um long, so the guard node and bottom fall slowly at the end of p1 and the gate and the precharge pfet can follow them. The precharge pfet is twice the input switch, so that it refills top while the gate takes its charge at the start of p1.
+The shares of the cell were set against the kit's operating range (see Device stress). The guard nfet is the kit's low-threshold nfet, so it starts to carry the gate's charge with its source higher and has no more than 1.95 V across it in the stress runs. The discharge and ground nfets are narrow and 0.5 um long, so the guard node and bottom fall slowly at the end of p1 and the gate and the precharge pfet can follow them. The precharge pfet is twice the input switch, so that it refills top while the gate takes its charge at the start of p1.
 
 | device | from, to | gate | width/length, um |
 |---|---|---|---|
@@ -319,7 +319,7 @@ The worst devices of `signoff sim signoff/sampler.toml stress` at each corner on
 | ff_hot | XIP/XPC | −1.9124 | −1.8189 | −1.0655 | −0.3161 | −1.9124 | 0.793 |
 | ff_hot | XK2N/XN2 | 1.9892 | −1.9415 | 1.8147 | 0.1023 | 1.9269 | 0.204 |
 
-Three faults put the devices outside. The top plate dipped to 1.49 V at the edges of p1, because the lower plate floats between the ground nfet's opening and the bottom follower's closing, and the charge that the gate draws moves both plates down. The vdd diffusion of the precharge pfet XPC was then forward biased into its top-tied well. The guard nfet XG starts to conduct only when its source has fallen about 0.95 V below VDD, with the gate still near 2.95 V, so it carried up to 2.14 V. The phase lines ran 0.5 um apart, s1 beside s1b, and the buffer outputs overshot the rails by up to 0.18 V.
+Three faults put the devices outside. Going into hold, top followed the discharging gate down through the pass pfet to 1.49 V, and at the start of p1 it dipped again while the gate drew its charge, because the lower plate floats between the ground nfet's opening and the bottom follower's closing, so that charge moves both plates down. The vdd diffusion of the precharge pfet XPC was then forward biased into its top-tied well. The guard nfet XG conducts only once its source has fallen to about 1 V, with the gate still near 2.95 V, so it carried up to 2.14 V. The phase lines ran 0.5 um apart, s1 beside s1b, and the buffer outputs overshot the rails by up to 0.18 V.
 
 ### Repair
 
@@ -328,7 +328,7 @@ The repair keeps the Abo and Gray cell and changes the sizer's shares, one devic
 | change | what it mends |
 |---|---|
 | precharge pfet 1.05 to 8.40 um | refills top while the gate takes its charge at the start of p1 |
-| guard nfet 1.05 um to a 4.20 um low-threshold nfet | conducts with its source near VDD − 0.5 V, so V_DS stays under 1.95 V |
+| guard nfet 1.05 um to a 4.20 um low-threshold nfet | conducts with its source higher, so V_DS stays under 1.95 V |
 | discharge and ground nfets 1.05/0.15 to 0.42/0.50 um | the guard node and bottom fall slowly at the end of p1 |
 | lift pfet 0.42 to 1.05 um | pgate rises soon enough to open the pass pfet at the end of p1 |
 | relay nfet XR added, pgate to bottom, gated by the switch gate | pgate follows inputs past the follow nfet's threshold, so the pass pfet stays under 1.95 V |

@@ -60,7 +60,7 @@ The shares keep every device of the cell inside the kit's operating range, as th
 | precharge (XPC) | 2.0 | 0.15 um | refills the upper plate while the gate takes its charge at the start of p1 |
 | pass (XPS), follow (XF), relay (XR), lift (XL) | 0.25 | 0.15 um | the lift pfet raises pgate soon enough to open the pass pfet at the end of p1 |
 | tie (XT) | least | 0.15 um | |
-| guard (XG) | 1.0 | 0.15 um | carries the gate's charge with its source near VDD − Vth |
+| guard (XG) | 1.0, low threshold (nfet_01v8_lvt) | 0.15 um | carries the gate's charge with its source higher than a standard nfet would, so it keeps under 1.95 V |
 | discharge (XD), ground (XBG) | least | 0.5 um | the guard node and the lower plate fall slowly at the end of p1 |
 
 Note that the precharge pfet is on during the first part of p1, so the gate drive at low inputs lies above the charge-sharing figure (test bootstrap-1.1, a listed miss). Test netlist-3.1 computes the node again from the generated netlist at every corner. It is the least square MIM that keeps 90 % of VDD across gate and source at every corner, never under the kit's 2 um side, and the gate drive at that size is reported with it. A capacitor past the 30 um side that the kit's generator draws is refused.
