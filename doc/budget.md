@@ -4,6 +4,7 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit 5e24ce1 (the stress repair: larger bootstrap cells and clock buffers, the stress bench at three corners; SIGNOFF OPEN sampler on the stress row and the phase swap, 564 cases and three listed misses) | 8 | none | 540.0 s | 1807 s |
 | `.ci/run` on commit 7b9e4f1 (as on 594d7b5, with the stress bench at three corners; SIGNOFF OPEN sampler on the stress row and the phase swap, 562 cases and two listed misses) | 8 | none | 550.1 s | 1871 s |
 | `.ci/run` on commit 594d7b5 (the sampler signed off on its extracted layout with three faults; SIGNOFF PASS nsampler, SIGNOFF OPEN subcells and sampler, 542 cases and two listed misses) | 8 | none | 583.3 s | 1925 s |
 | `signoff run signoff/sampler.toml -j 8` on the working tree of 3a61559 (DRC, LVS, extraction, the five benches at seven corners on the extracted cell and the three faults) | 8 | layout built | 474.8 s | 1981 s |

@@ -253,7 +253,7 @@ Every binding row is met at every corner after extraction, the SFDR by 31 dB at 
 
 ### After the stress repair
 
-The repaired bootstrap cell, the stronger clock buffers and the spaced phase lines (see Device stress) changed every extracted figure a little. The figures below are from `signoff run signoff/sampler.toml` on the working tree of the stress repair, before its commit. The offset columns give mean − 3 sigma and mean + 3 sigma of the 40 mismatch samples of each corner.
+The repaired bootstrap cell, the stronger clock buffers and the spaced phase lines (see Device stress) changed every extracted figure a little. The figures below are from `signoff run signoff/sampler.toml` on the working tree of the stress repair, before its commit, and `.ci/run` on 5e24ce1 printed the same worst figures, stress row and fault verdicts. The offset columns give mean − 3 sigma and mean + 3 sigma of the 40 mismatch samples of each corner.
 
 | corner | sfdr_db | pedestal_uv | settling_uv | droop_uv | offset, mean − 3 sigma, mV | offset, mean + 3 sigma, mV |
 |---|---|---|---|---|---|---|
