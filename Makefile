@@ -8,7 +8,7 @@ CELLS = nsampler $(SUBCELLS) sampler
 CONFIGS = nsampler subcells sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit cells layout centroid guard-ring pictures parasitics signoff constants size example fft-long convergence test test-sizer check clean
+.PHONY: all kit cells views lef layout centroid guard-ring pictures parasitics signoff constants size example fft-long convergence test test-sizer check clean
 
 all: signoff
 
@@ -31,7 +31,25 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl | kit
 
 build/gds/sampler.gds: $(SUBCELLS:%=build/gds/%.gds)
 
-signoff: layout cells centroid guard-ring
+# the views: the xschem symbol from the ports of the netlist, and the LEF
+# abstract from the layout. make views renews the committed copies; signoff's
+# rebuilt check holds them against fresh builds in build/
+views: build/views/sampler.sym build/lef/sampler.lef
+	cp build/views/sampler.sym views/sampler.sym
+	cp build/lef/sampler.lef views/sampler.lef
+
+build/views/sampler.sym: views/symbol.tcl cells/connections.tcl cells/sampler.spice
+	tclsh views/symbol.tcl cells/sampler.spice $@
+
+lef: build/lef/sampler.lef
+
+build/lef/sampler.lef: layout/lef.tcl build/gds/sampler.gds | kit
+	@mkdir -p build/lef
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/lef/sampler.log 2>&1
+	@test -s $@ || { echo "lef: magic wrote no $@ (see build/lef/sampler.log)" >&2; exit 1; }
+
+signoff: layout cells build/views/sampler.sym build/lef/sampler.lef centroid guard-ring
 	@for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml -j $(JOBS) | tee build/signoff-$$config.txt; \
 	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \

@@ -149,6 +149,17 @@ then. Part numbers follow the order of work in the Borsamp architecture.
        at the start of p1 at ss_cold, after six recorded attempts, so the row
        stands in signoff/pending with borsamp:miss:stress (doc/sampler.md,
        Device stress).
+   * - DR13
+     - A committed view, the datasheet or the model's parameters can keep
+       the figures of an older cell while CI stays green.
+     - medium
+     - Every view is typed out by a committed generator, and CI builds it
+       again and compares it with the committed file.
+     - Signoff's rebuilt check on views/sampler.sym and views/sampler.lef
+       against fresh builds in build/, with tests/views/symbol.test and
+       tests/views/lef.test. The Verilog-A model and the datasheet, whose
+       generators must also refuse a partial or stale run, are not built
+       yet.
 
 Bootstrap capacitor
 -------------------

@@ -360,6 +360,19 @@ The changes were found on the schematic with the wiring capacitors of the extrac
 
 Only the precharge pfet leaves the range. At the start of p1 at ss_cold, top dips to about 1.67 V for 0.10 ns while the gate draws its charge and bottom still floats, and the pfet's vdd diffusion is forward biased by 0.13 V against the kit's 0.1 V. A 0.13 V forward bias is far under a junction's turn-on, but it is outside the documented range, so the row stress_ns stays unmet and stands in signoff/pending with borsamp:miss:stress. The guard nfet's V_DS fell from 2.14 to under 1.95 V, and no clock-buffer device is outside. The input switch and bottom follower still see up to 2.9 V from gate to bulk, which is not judged.
 
+## Views
+
+| view | file | generator | check |
+|---|---|---|---|
+| xschem symbol | views/sampler.sym | views/symbol.tcl, from the ports of `.subckt sampler` in cells/sampler.spice | tests/views/symbol.test, and signoff's rebuilt check against build/views/sampler.sym |
+| LEF abstract | views/sampler.lef | layout/lef.tcl, Magic's `lef write -hide` on build/gds/sampler.gds | signoff's lef check, its rebuilt check against build/lef/sampler.lef, and tests/views/lef.test |
+
+`make views` renews both committed files after a netlist or layout change, and `make signoff` builds the fresh copies that the rebuilt check compares with them. A committed view that no longer matches the cell therefore fails the sign-off.
+
+The symbol has the inputs, references and vcms on the left, sump and sumn on the right, the five phases along the bottom and vdd and vss on top. Each pin is numbered in the .subckt's order, so xschem writes an instance as `x1 inp inn … vdd vss sampler`. xschem treats the symbol as a primitive and writes no .subckt for it, so a schematic that places it must include cells/sampler.spice. The tests netlist the hand-written fixture tests/cases/views/sampler_top.sch with xschem in batch and require the instance's nets in port order, and a copy of the symbol with the pins of inp and inn exchanged must be reported. They need xschem on PATH, which .ci/run checks.
+
+The LEF has one PIN for each port on the metal of its label, and one obstruction per layer over the rest of the 222.84 × 117.23 um cell. layout/lef.tcl sets the directions: the inputs, references, vcms and phases are inputs, sump and sumn inout, vdd power and vss ground. Signoff's lef check does not read directions, so a wrong one is caught by the rebuilt check and by test lef-1.1, which holds the pins and directions against `.subckt sampler`. Planted copies with a pin moved, a pin left out, two pins exchanged and a smaller size each failed the lef and rebuilt checks, and one with inp as an output failed the rebuilt check alone (runs of a private configuration on the working tree, not kept).
+
 ## Not built yet
 
-The sampler's views (symbol, LEF, Verilog-A model and datasheet) and the modulator bench are not built yet. Each stands in signoff/pending.
+The sampler's Verilog-A model and datasheet and the modulator bench are not built yet. Each stands in signoff/pending.
