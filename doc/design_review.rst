@@ -157,9 +157,26 @@ then. Part numbers follow the order of work in the Borsamp architecture.
        again and compares it with the committed file.
      - Signoff's rebuilt check on views/sampler.sym and views/sampler.lef
        against fresh builds in build/, with tests/views/symbol.test and
-       tests/views/lef.test. The Verilog-A model and the datasheet, whose
-       generators must also refuse a partial or stale run, are not built
-       yet.
+       tests/views/lef.test. The model's generator refuses a schematic,
+       partial or stale run (tests model-1.2 to 1.9), model-1.10 holds the
+       netlist hash in the committed model against a fresh extraction, and
+       model-1.11 types the parameters out again from the run of
+       `make check` and requires the committed file unchanged. The datasheet
+       is not built yet.
+   * - DR14
+     - Two of the model's defect tests could not fail: a reversed cubic
+       term passes a magnitude-only comparison, and exchanging p1 and p1e
+       changes nothing in a model without channel charge.
+     - medium
+     - The model's distortion comes from an input-dependent input-switch
+       conductance fitted to the extracted on-resistance, the comparison
+       covers the third harmonic's magnitude and phase, and the phase
+       defect is p1 exchanged with p2e.
+     - Tests model-2.1 (gain within 0.5 %, third harmonic within 5 dB and
+       20 degrees at 1.035 MHz, under −130 dBc at 9.77 kHz) and model-3.1 to
+       3.3 (Cs twice too large, a constant input conductance, p1 exchanged
+       with p2e), each failing the comparison. In the band both simulations
+       sit at their numerical floor, so only a ceiling is held there.
 
 Bootstrap capacitor
 -------------------

@@ -11,7 +11,7 @@ On a fresh machine, these two commands do all set-up:
 | `make` | types out the sampler netlist, builds every layout and runs `signoff run` on each configuration |
 | `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
 
-Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the common-centroid check of the sampling array), `make guard-ring` (the guard-ring check of the sampler), `make parasitics` (design/parasitics.tcl, the extracted wiring that `make size` takes), `make pictures` (doc/pictures/CELL.png from the GDS), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make test` (unit tests only), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler and its sub-cell layouts in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the common-centroid check of the sampling array), `make guard-ring` (the guard-ring check of the sampler), `make parasitics` (design/parasitics.tcl, the extracted wiring that `make size` takes), `make pictures` (doc/pictures/CELL.png from the GDS), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make views` (the committed symbol and LEF typed out again), `make test` (unit tests; the model's tests need the sampler's sign-off run, which `make check` makes first), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler and its sub-cell layouts in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
 
 ## Tools
 
@@ -24,6 +24,8 @@ Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the commo
 | ngspice | device constants and benches |
 | tclsh 8.6 with tcllib and tcltest | sizer, post scripts and tests |
 | GNU make, patch | build and fault patches |
+| xschem | netlists the sampler's symbol in its tests |
+| openvaf | compiles the sampler's Verilog-A model for ngspice |
 
 The SKY130 kit (sky130A) must lie under `PDK_ROOT`. CI installs the Debian packages that are missing and stops with a message when one of the other tools is not on the path.
 
@@ -40,7 +42,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | design/ | the specification, the generated constants per corner and the generated sizes |
 | cells/ | SPICE netlists of the cells, the sampler's generator and its plate connectivity check |
 | benches/ | bench decks, lib/ (clocks, integrator readout, parameters) and post/ (post scripts) |
-| layout/ | Magic Tcl layout scripts |
+| layout/ | Magic Tcl layout scripts and the LEF writer |
+| views/ | the sampler's symbol, LEF abstract and Verilog-A model, with the symbol's and model's generators |
 | checks/ | the project's own layout checks |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |

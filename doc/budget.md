@@ -4,6 +4,9 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `tclsh tests/all.tcl tests/views` with model.test (the extracted cell at 256 and 512 points at tt, the model five times, one thread each, on a shared machine) | 8 | sign-off run | 6.0 min | about 5.2 CPU min for model.test |
+| model-2.1's fft at 256 points, one run each: extracted cell at reltol 1e-4 against the Verilog-A model at 1e-7 (1.5 s at 1e-4) | 1 | sign-off run | 80.0 s against 7.2 s, ratio 11 (54 at 1e-4) | same |
+| `.ci/run` on commit f38986b (with the symbol and LEF views and their rebuilt checks; run beside two helpers' builds, so its CPU time is high; SIGNOFF OPEN sampler, 578 cases and three listed misses) | 8 | none | 741.6 s | 2309 s |
 | `.ci/run` on commit 5e24ce1 (the stress repair: larger bootstrap cells and clock buffers, the stress bench at three corners; SIGNOFF OPEN sampler on the stress row and the phase swap, 564 cases and three listed misses) | 8 | none | 540.0 s | 1807 s |
 | `.ci/run` on commit 7b9e4f1 (as on 594d7b5, with the stress bench at three corners; SIGNOFF OPEN sampler on the stress row and the phase swap, 562 cases and two listed misses) | 8 | none | 550.1 s | 1871 s |
 | `.ci/run` on commit 594d7b5 (the sampler signed off on its extracted layout with three faults; SIGNOFF PASS nsampler, SIGNOFF OPEN subcells and sampler, 542 cases and two listed misses) | 8 | none | 583.3 s | 1925 s |

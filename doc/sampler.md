@@ -366,6 +366,7 @@ Only the precharge pfet leaves the range. At the start of p1 at ss_cold, top dip
 |---|---|---|---|
 | xschem symbol | views/sampler.sym | views/symbol.tcl, from the ports of `.subckt sampler` in cells/sampler.spice | tests/views/symbol.test, and signoff's rebuilt check against build/views/sampler.sym |
 | LEF abstract | views/sampler.lef | layout/lef.tcl, Magic's `lef write -hide` on build/gds/sampler.gds | signoff's lef check, its rebuilt check against build/lef/sampler.lef, and tests/views/lef.test |
+| Verilog-A model | views/sampler.va | views/model.tcl, from a whole sign-off run of the extracted cell and design/sizes.tcl | tests/views/model.test |
 
 `make views` renews both committed files after a netlist or layout change, and `make signoff` builds the fresh copies that the rebuilt check compares with them. A committed view that no longer matches the cell therefore fails the sign-off.
 
@@ -373,6 +374,19 @@ The symbol has the inputs, references and vcms on the left, sump and sumn on the
 
 The LEF has one PIN for each port on the metal of its label, and one obstruction per layer over the rest of the 222.84 × 117.23 um cell. layout/lef.tcl sets the directions: the inputs, references, vcms and phases are inputs, sump and sumn inout, vdd power and vss ground. Signoff's lef check does not read directions, so a wrong one is caught by the rebuilt check and by test lef-1.1, which holds the pins and directions against `.subckt sampler`. Planted copies with a pin moved, a pin left out, two pins exchanged and a smaller size each failed the lef and rebuilt checks, and one with inp as an output failed the rebuilt check alone (runs of a private configuration on the working tree, not kept).
 
+The Verilog-A model is for loop studies of the modulator. `tclsh views/model.tcl [RUN [OUT]]` types it out from the run folder of `signoff run signoff/sampler.toml` (build/signoff/sampler) and design/sizes.tcl, and refuses a run judged on the schematic, a partial run, a run with a row or corner missing, and one whose recorded inputs (the GDS and cells/sampler.spice among them) have changed since. `make views` does not renew it: after a netlist or layout change, a whole sign-off run and the generator do. Every switch is a conductance that follows its phase through a tanh step 50 mV wide about vdd/2, and 1 pS when open. The input switches' on-resistance is 219.06 + 27.26 x − 4.40 x² ohm, x the input less 0.9 V, fitted within 0.015 ohm to the extracted bootstrapped switch at tt. The generator measures it on the run's netlist with ±50 uA into the plate in the fourth and fifth p1, and it rises from 207.4 ohm at 0.5 V to 229.3 ohm at 1.3 V. The bottom-plate, summing and reference switches take the sizer's on-resistances at their worst corners. Each side's Cs is 2057.54 fF, the four MIM units at tt and the 90.64 fF that Magic counts between island and plate, both read from the extracted netlist. The rest of the wiring on the plates, islands and summing nodes is taken to vss. The offset row's mean at tt, −2.79 uV (halfway between mean − 3 sigma and mean + 3 sigma), is a differential source in series with the inputs. The model leaves out the switches' channel charge and clock feedthrough, noise, the bootstrap's drive and its sag (the gate drive at tt is folded into the fitted resistance), leakage, the clock buffers' delay, junction capacitance and every corner but tt.
+
+Test model-2.1 runs the fft bench at tt with the model in place of the extracted cell. The model needs reltol 1e-7, because at the bench's 1e-4 its own integration error reads as a third harmonic near −80 dBc. The extracted cell's third harmonic moved by 0.03 dB and 0.7° from 1e-4 to 1e-5.
+
+| figure | extracted cell | model | bound |
+|---|---|---|---|
+| gain at 1.035 MHz (256 points, bin 53) | 1.04514 | 1.04594 | 0.5 % |
+| HD3 at 1.035 MHz | −109.79 dBc, 90.7° | −112.62 dBc, 88.1° | 5 dB, 20° |
+| gain at 9.77 kHz (512 points, bin 1) | 1.04518 | 1.04601 | 0.5 % |
+| HD3 at 9.77 kHz | −147.65 dBc, 37.6° | −140.87 dBc, 77.5° | model under −130 dBc |
+
+The 1.035 MHz run is the sign-off's fft bench. Cs/Cf is 2057.54/1967 = 1.0460, which the model meets within 0.01 % and the extracted cell 0.08 % under it. In the band, scaling from 1 MHz puts the third harmonic near −153 dBc, so both figures there are the simulators' error and only the ceiling is held. The modulator's own tone, bin 7 of 4096 at 8.55 kHz, gave a gain of 1.04518 and −149.04 dBc at 28.7° on the extracted cell and 1.04601 and −142.58 dBc at 87.4° on the model, but took the extracted cell 27.9 minutes on one core, so the test takes the 512-point record (2.7 minutes). Copies of the model with Cs twice too large, with a constant input conductance and with p1 exchanged with p2e break, in turn, the gain at both tones, the magnitude and phase of the 1 MHz harmonic, and every bound (tests model-3.1 to 3.3). In one run of the test file, on one core of a shared machine, the extracted cell took 80.0 s for the 256-point record at reltol 1e-4 and the model 7.2 s at 1e-7, so the model runs 11 times faster at the comparison's settings. At the bench's reltol it took 1.5 s, 54 times faster. The whole file took 5.2 minutes, most of it the two extracted runs. Tests model-1.1 to 1.9 give the generator a whole run and refused ones built in the test's folder, and model-1.10 holds the netlist hash written in the committed model against a fresh `signoff extract`, so a model left behind by a layout change fails. Test model-1.11 types the model out again from the sign-off run that `make check` has just made and requires the committed file unchanged, to the last printed digit. `.ci/run` compiles the model with openvaf before the run.
+
 ## Not built yet
 
-The sampler's Verilog-A model and datasheet and the modulator bench are not built yet. Each stands in signoff/pending.
+The sampler's datasheet and the modulator bench are not built yet. Each stands in signoff/pending.
