@@ -8,7 +8,7 @@ CELLS = nsampler $(SUBCELLS) sampler
 CONFIGS = nsampler subcells sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit cells views lef layout centroid guard-ring pictures parasitics signoff constants size example fft-long convergence test test-sizer check clean
+.PHONY: all kit cells views lef layout centroid guard-ring pictures datasheet datasheet-check parasitics signoff constants size example fft-long convergence test test-sizer check clean
 
 all: signoff
 
@@ -73,6 +73,24 @@ pictures: layout
 	  $(PYTHON_EXE) doc/pictures/layout_png.py build/gds/$$cell.gds $$cell doc/pictures/$$cell.png 600 || exit 1; \
 	done
 
+# the datasheet, typed out from the whole sign-off run in build/signoff/sampler
+# (make signoff), with its pictures. the generator refuses a partial, schematic
+# or stale run
+datasheet: build/gds/sampler.gds
+	@test -n "$(PYTHON_EXE)" || { echo "datasheet: PYTHON_EXE is not set; it names a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) doc/pictures/layout_png.py build/gds/sampler.gds sampler doc/pictures/sampler.png 600
+	tclsh views/datasheet.tcl build/signoff/sampler doc/datasheet.md doc/pictures
+
+# the datasheet typed out again from the run that make signoff has just made,
+# held against the committed page
+datasheet-check: build/gds/sampler.gds
+	@test -n "$(PYTHON_EXE)" || { echo "datasheet-check: PYTHON_EXE is not set; it names a Python with the klayout module" >&2; exit 1; }
+	rm -rf build/datasheet
+	mkdir -p build/datasheet/pictures
+	$(PYTHON_EXE) doc/pictures/layout_png.py build/gds/sampler.gds sampler build/datasheet/pictures/sampler.png 600
+	tclsh views/datasheet.tcl build/signoff/sampler build/datasheet/datasheet.md build/datasheet/pictures
+	tclsh checks/datasheet.tcl doc/datasheet.md build/datasheet/datasheet.md
+
 # device constants per corner (generated, committed) and the sizes from them
 constants: $(CORNERS:%=constants-%)
 
@@ -125,7 +143,7 @@ test:
 test-sizer:
 	tclsh tests/all.tcl tests/sizer
 
-check: signoff test
+check: signoff datasheet-check test
 
 clean:
 	rm -rf build spec

@@ -17,6 +17,7 @@
 .csparam read_at={read_at}
 .csparam reference={vrefp - vrefn}
 .csparam vdd={vdd}
+.csparam nonoverlap={nonoverlap}
 
 vdd vdd 0 {vdd}
 vrefp vrefp 0 {vrefp}
@@ -32,7 +33,7 @@ xclocks p1 p1e p2e p2dp p2dn code 0 vdd 0 clocks
 xdut inp inn vrefp vrefn vcms sump sumn p1 p1e p2e p2dp p2dn vdd 0 sampler
 xread sump sumn outp outn p1 vcms readout cf={cs_nominal}
 
-.save v(outp) v(outn) v(inp) v(inn) v(p2dp) v(p2dn)
+.save v(outp) v(outn) v(inp) v(inn) v(p2dp) v(p2dn) v(xdut.xip.gate) v(xdut.xin.gate)
 .tran 0.1n {(startup + 2*levels - 1)*period + read_at + 1n} 0 {max_step}
 
 .control
@@ -43,7 +44,11 @@ let difference = v(outp) - v(outn)
 let input = v(inp) - v(inn)
 let plus = v(p2dp)
 let minus = v(p2dn)
-linearize difference input plus minus
+let inputp = v(inp)
+let inputn = v(inn)
+let gatep = v(xdut.xip.gate)
+let gaten = v(xdut.xin.gate)
+linearize difference input plus minus inputp inputn gatep gaten
 let step = time[1] - time[0]
 let cycle = startup
 while cycle lt startup + 2*levels
@@ -54,6 +59,13 @@ while cycle lt startup + 2*levels
   let output = difference[floor((start + read_at)/step + 0.5)]
   echo "case = cycle" >> pedestal.record
   print vin code output >> pedestal.record
+  let late = floor((start + period/2 - nonoverlap)/step + 0.5)
+  let inp = inputp[late]
+  let inn = inputn[late]
+  let drivep = gatep[late] - inp
+  let driven = gaten[late] - inn
+  echo "case = cycle" >> drive.record
+  print inp inn drivep driven >> drive.record
   let cycle = cycle + 1
 end
 .endc

@@ -161,8 +161,16 @@ then. Part numbers follow the order of work in the Borsamp architecture.
        partial or stale run (tests model-1.2 to 1.9), model-1.10 holds the
        netlist hash in the committed model against a fresh extraction, and
        model-1.11 types the parameters out again from the run of
-       `make check` and requires the committed file unchanged. The datasheet
-       is not built yet.
+       `make check` and requires the committed file unchanged. The
+       datasheet's generator (views/datasheet.tcl, through views/run.tcl,
+       which the model's generator shares) refuses the same runs, and also a
+       run missing a row, a garbled value or a missing file
+       (tests/views/datasheet.test). `make check` types the datasheet out
+       again from its own run into build/datasheet and
+       checks/datasheet.tcl fails when a figure differs from the committed
+       doc/datasheet.md by more than one unit of its last printed digit
+       (tests/checks/datasheet.test); the line that names the run is left
+       out. The pictures are typed out again but not compared.
    * - DR14
      - Two of the model's defect tests could not fail: a reversed cubic
        term passes a magnitude-only comparison, and exchanging p1 and p1e

@@ -3,13 +3,11 @@
 #   tclsh views/model.tcl [RUN [OUT]]   (build/signoff/sampler, views/sampler.va)
 
 package require Tcl 8.6
-package require csv
-package require json
-package require sha256
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root sizer]
 package require borsamp
+source [file join $root views run.tcl]
 
 namespace eval ::model {
     variable corner tt
@@ -17,157 +15,30 @@ namespace eval ::model {
     variable probe 50e-6
     variable off_conductance 1e-12
     variable softness 0.05
-    variable config signoff/sampler.toml
-    variable limits signoff/sampler.limits.toml
     variable mim sky130_fd_pr__cap_mim_m3_1
 }
 
 proc ::model::read_text {path} {
-    if {![file readable $path]} {
-        error "model: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    ::run::read_text model $path
 }
 
 proc ::model::file_hash {path} {
-    return [::sha2::sha256 -hex -filename $path]
+    ::run::file_hash $path
 }
 
-# the sections of one kind from a configuration; read_tables knows only the
-# limits' tables
-proc ::model::sections {text kind} {
-    set result {}
-    foreach block [lrange [split [regsub -all -line {^\[} $text "\u0001\["] \u0001] 1 end] {
-        if {[string first "\[\[$kind\]\]" $block] != 0} {
-            continue
-        }
-        set fields [dict create]
-        foreach line [split $block \n] {
-            if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]} {
-                dict set fields $key $value
-            } elseif {[regexp {^(\w+)\s*=\s*\[(.*)\]$} $line -> key items]} {
-                dict set fields $key [regexp -all -inline {[^",\s]+} $items]
-            }
-        }
-        lappend result $fields
-    }
-    return $result
-}
-
-# each row and the corners it holds at. a row of a bench holds at its own
-# corners or at all; a row of the layout, such as the area, has one value
 proc ::model::expected_rows {root} {
-    variable config
-    variable limits
-    set corners [lmap corner [::borsamp::read_corners [file join $root $limits]] {dict get $corner name}]
-    set text [read_text [file join $root $config]]
-    set benches [lmap bench [sections $text bench] {dict get $bench name}]
-    set specs [sections $text spec]
-    foreach entry [::borsamp::read_tables [file join $root $limits]] {
-        lassign $entry table fields
-        if {$table eq "spec"} {
-            lappend specs $fields
-        }
-    }
-
-    set rows [dict create]
-    foreach fields $specs {
-        set bench [lindex [split [dict get $fields figure] .] 0]
-        if {$bench ni $benches} {
-            dict set rows [dict get $fields name] {}
-        } elseif {[dict exists $fields corners]} {
-            dict set rows [dict get $fields name] [dict get $fields corners]
-        } else {
-            dict set rows [dict get $fields name] $corners
-        }
-    }
-    return $rows
+    ::run::expected_rows model $root
 }
 
-proc ::model::read_values {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    set header [::csv::split [lindex $lines 0]]
-    foreach key {row where value netlist} {
-        if {$key ni $header} {
-            error "model: $path has no $key column"
-        }
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set cells [::csv::split $line]
-        set row [dict create]
-        foreach key $header cell $cells {
-            dict set row $key $cell
-        }
-        lappend rows $row
-    }
-    return $rows
+proc ::model::corner_of {row} {
+    ::run::corner_of $row
 }
 
-# the report's record of each input, path to hash, as signoff writes it
-proc ::model::recorded_inputs {report} {
-    if {![dict exists $report inputs]} {
-        error "model: the report records no inputs, so its netlist cannot be matched with the current one"
-    }
-    return [dict get $report inputs]
-}
-
-# refuses a schematic, partial or stale run, and returns what the model needs
+# the offset's mean at tt, from mean - 3 sigma and mean + 3 sigma
 proc ::model::read_run {root run} {
     variable corner
-    set report_path [file join $run report.json]
-    set values_path [file join $run spec values.csv]
-    set report [::json::json2dict [read_text $report_path]]
-
-    set verdict [expr {[dict exists $report verdict] ? [dict get $report verdict] : ""}]
-    if {[string match -nocase *partial* $verdict]} {
-        error "model: $run is a partial run (verdict $verdict); the model takes a whole run"
-    }
-    if {$verdict eq ""} {
-        error "model: $report_path has no verdict"
-    }
-    if {[dict exists $report not_run] && [llength [dict get $report not_run]] > 0} {
-        error "model: $run left out [join [dict get $report not_run] {, }]; the model takes a whole run"
-    }
-
-    set values [read_values $values_path]
-    foreach row $values {
-        if {[dict get $row netlist] ne "layout"} {
-            error "model: $run judged [dict get $row row] at [dict get $row where] on the [dict get $row netlist] netlist; the model takes the extracted cell"
-        }
-    }
-    dict for {name corners} [expected_rows $root] {
-        set found [lmap row $values {
-            if {[dict get $row row] ne $name} {
-                continue
-            }
-            corner_of $row
-        }]
-        if {$found eq ""} {
-            error "model: $run has no $name; the model takes a whole run"
-        }
-        foreach at $corners {
-            if {$at ni $found} {
-                error "model: $run has no $name at $at; the model takes a whole run"
-            }
-        }
-    }
-
-    dict for {path hash} [recorded_inputs $report] {
-        set current [file join $root $path]
-        if {![file exists $current]} {
-            error "model: $path, an input of $run, is gone"
-        }
-        if {[file_hash $current] ne $hash} {
-            error "model: $path has changed since the run in $run; run signoff again"
-        }
-    }
-
-    # a row of mismatch samples gives mean - 3 sigma and mean + 3 sigma
-    set offsets [lmap row $values {
+    set found [::run::read_run model model $root $run]
+    set offsets [lmap row [dict get $found values] {
         if {[dict get $row row] ne "offset_mv" || [corner_of $row] ne $corner} {
             continue
         }
@@ -177,11 +48,7 @@ proc ::model::read_run {root run} {
         error "model: $run has [llength $offsets] values of offset_mv at $corner, not the two of mean - 3 sigma and mean + 3 sigma"
     }
     set mean [expr {([lindex $offsets 0] + [lindex $offsets 1]) / 2.0}]
-    return [dict create verdict $verdict offset_mv $mean]
-}
-
-proc ::model::corner_of {row} {
-    string trim [lindex [split [dict get $row where] ,] 0]
+    return [dict create verdict [dict get $found verdict] offset_mv $mean]
 }
 
 # Cs from the MIM units between each island and its plate at the kit's
@@ -248,7 +115,7 @@ proc ::model::on_resistance {root netlist folder} {
     variable corner
     variable levels
     variable probe
-    variable limits
+    set limits $::run::limits
 
     file mkdir $folder
     set text [read_text $netlist]

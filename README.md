@@ -1,6 +1,6 @@
 # Borsamp
 
-Borsamp sizes the input sampling network of switched-capacitor delta-sigma modulators and proves the result on SKY130. A Tcl sizer turns a specification (resolution, oversampling ratio, sample rate, swing) into the sampling capacitor and the switch sizes, using device constants fitted per corner from ngspice. The netlists and Magic layouts built from those sizes are judged by `signoff` against the specification tables in signoff/. The first product is the differential bottom-plate sampler with bootstrapped input switches of a second-order 1-bit modulator at 1.8 V, 5 MHz and OSR 64. The plain NMOS sampler, nsampler, is the cell on which the sizer's predictions are proved.
+Borsamp sizes the input sampling network of switched-capacitor delta-sigma modulators and proves the result on SKY130. A Tcl sizer turns a specification (resolution, oversampling ratio, sample rate, swing) into the sampling capacitor and the switch sizes, using device constants fitted per corner from ngspice. The netlists and Magic layouts built from those sizes are judged by `signoff` against the specification tables in signoff/. The first product is the differential bottom-plate sampler with bootstrapped input switches of a second-order 1-bit modulator at 1.8 V, 5 MHz and OSR 64. The plain NMOS sampler, nsampler, is the cell on which the sizer's predictions are proved. A designer who takes the sampler for a chip should read its datasheet, doc/datasheet.md, first.
 
 ## Commands
 
@@ -11,7 +11,7 @@ On a fresh machine, these two commands do all set-up:
 | `make` | types out the sampler netlist, builds every layout and runs `signoff run` on each configuration |
 | `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
 
-Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the common-centroid check of the sampling array), `make guard-ring` (the guard-ring check of the sampler), `make parasitics` (design/parasitics.tcl, the extracted wiring that `make size` takes), `make pictures` (doc/pictures/CELL.png from the GDS), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make views` (the committed symbol and LEF typed out again), `make test` (unit tests; the model's tests need the sampler's sign-off run, which `make check` makes first), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler and its sub-cell layouts in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the common-centroid check of the sampling array), `make guard-ring` (the guard-ring check of the sampler), `make parasitics` (design/parasitics.tcl, the extracted wiring that `make size` takes), `make pictures` (doc/pictures/CELL.png from the GDS), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make views` (the committed symbol and LEF typed out again), `make datasheet` (doc/datasheet.md and its pictures typed out from the sign-off run in build/signoff/sampler), `make datasheet-check` (the datasheet typed out again into build/datasheet and held against the committed page; part of `make check`), `make test` (unit tests; the model's tests need the sampler's sign-off run, which `make check` makes first), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md and the sampler and its sub-cell layouts in doc/sampler.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
 
 ## Tools
 
@@ -43,9 +43,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | cells/ | SPICE netlists of the cells, the sampler's generator and its plate connectivity check |
 | benches/ | bench decks, lib/ (clocks, integrator readout, parameters) and post/ (post scripts) |
 | layout/ | Magic Tcl layout scripts and the LEF writer |
-| views/ | the sampler's symbol, LEF abstract and Verilog-A model, with the symbol's and model's generators |
-| checks/ | the project's own layout checks |
+| views/ | the sampler's symbol, LEF abstract and Verilog-A model, the generators of the symbol, the model and the datasheet, and the SVG plotter |
+| checks/ | the project's own layout checks and the datasheet's staleness comparison |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |
-| doc/ | design review table, sizer, sampler, budget, and pictures/ of the layouts with their generator |
+| doc/ | the sampler's datasheet, design review table, sizer, sampler, budget, and pictures/ of the layouts with their generator and the datasheet's charts |
 | .ci/run | CI |

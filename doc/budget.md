@@ -5,6 +5,8 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
 | `.ci/run` on commit 4cf2402 (the three views, openvaf compile, model tests with two extracted fft runs; SIGNOFF OPEN sampler, 593 cases and three listed misses) | 8 | none | 1096.4 s | 2816 s |
+| `make datasheet-check` on the working tree of 840ebe2 with the datasheet (layout PNG, the generator on the sign-off run with three stress records, the comparison) | 8 | sign-off run | 13.8 s | 13.7 s |
+| `tclsh tests/views/datasheet.test` (40 cases on the committed fixture run), `tclsh tests/views/plot.test` (25) and `tclsh tests/checks/datasheet.test` (28) | 8 | any | 5.5 s, 0.9 s and 0.3 s | same |
 | `tclsh tests/all.tcl tests/views` with model.test (the extracted cell at 256 and 512 points at tt, the model five times, one thread each, on a shared machine) | 8 | sign-off run | 6.0 min | about 5.2 CPU min for model.test |
 | model-2.1's fft at 256 points, one run each: extracted cell at reltol 1e-4 against the Verilog-A model at 1e-7 (1.5 s at 1e-4) | 1 | sign-off run | 80.0 s against 7.2 s, ratio 11 (54 at 1e-4) | same |
 | `.ci/run` on commit f38986b (with the symbol and LEF views and their rebuilt checks; run beside two helpers' builds, so its CPU time is high; SIGNOFF OPEN sampler, 578 cases and three listed misses) | 8 | none | 741.6 s | 2309 s |

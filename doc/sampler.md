@@ -105,6 +105,8 @@ These benches read the same integrator outputs as the fft bench, one per cycle, 
 | droop | the settle bench's inputs and code; cycle 3 read as usual, and cycle 4 read after one extra period of hold | the same input and code in both reads | droop.droop_uv, the larger end |
 | offset | Vin = 0, code alternating, one start-up cycle and one code pair | the mean over one cycle of each code | offset.offset_mv; signoff takes the mean and 3 sigma of 40 mismatch samples at each corner |
 
+The pedestal deck also writes drive.record in its run folder: for every cycle, inp and inn and each input switch's gate minus its input, 5 ns before the bottom-plate switch opens. No row judges it. The datasheet plots it at ss_cold and ff_hot. On the extracted cell the drive is 1.672 to 1.701 V at ss_cold and 1.573 to 1.650 V at ff_hot over the input range (run of 2026-12-25 11:25 UTC on the working tree of 840ebe2 with this deck), against the sizer's 1.620 V at ff_hot, VDD times its charge share of 0.9.
+
 For the longer windows the root clock's high or low time is five periods, so p1 lasts 995 ns against 95 ns, or p2e 994.3 ns against 94.3 ns. The droop bench's hold input is high from 2 ns after the root clock falls in cycle 4 to 2 ns after it falls in cycle 5. That removes the transfer phase of cycle 4 and the track phase of cycle 5, so the island of cycle 4 floats for one more period, and the integrator is not reset before its transfer. The pedestal bench steps its input 2 ns into the transfer phase before each new level, while the input switches are open. The offset bench's start-up cycle charges the bootstrap capacitors from the operating point. In a run with no start-up cycle and three code pairs, the first output differed from the later ones of the same code by 0.4 uV at tt and 4.0 uV at ss_cold, and the later ones agreed within 0.9 uV (`signoff sim signoff/sampler.toml offset --samples 0 --at startup=0 --at pairs=3` on 5fee528).
 
 The transfer-window run is the proof of the reference gates that the sizer sized at ss_cold (borsamp:sizer:dac_switches), and the settle bench at ss_cold covers the bottom-plate and summing switches at vcms (design review finding DR2).
@@ -367,6 +369,7 @@ Only the precharge pfet leaves the range. At the start of p1 at ss_cold, top dip
 | xschem symbol | views/sampler.sym | views/symbol.tcl, from the ports of `.subckt sampler` in cells/sampler.spice | tests/views/symbol.test, and signoff's rebuilt check against build/views/sampler.sym |
 | LEF abstract | views/sampler.lef | layout/lef.tcl, Magic's `lef write -hide` on build/gds/sampler.gds | signoff's lef check, its rebuilt check against build/lef/sampler.lef, and tests/views/lef.test |
 | Verilog-A model | views/sampler.va | views/model.tcl, from a whole sign-off run of the extracted cell and design/sizes.tcl | tests/views/model.test |
+| datasheet | doc/datasheet.md and its pictures in doc/pictures | views/datasheet.tcl, from a whole sign-off run of the extracted cell, design/sizes.tcl, the netlist's ports and the LEF | tests/views/datasheet.test, and `make datasheet-check` in `make check` |
 
 `make views` renews both committed files after a netlist or layout change, and `make signoff` builds the fresh copies that the rebuilt check compares with them. A committed view that no longer matches the cell therefore fails the sign-off.
 
@@ -387,6 +390,8 @@ Test model-2.1 runs the fft bench at tt with the model in place of the extracted
 
 The 1.035 MHz run is the sign-off's fft bench. Cs/Cf is 2057.54/1967 = 1.0460, which the model meets within 0.01 % and the extracted cell 0.08 % under it. In the band, scaling from 1 MHz puts the third harmonic near −153 dBc, so both figures there are the simulators' error and only the ceiling is held. The modulator's own tone, bin 7 of 4096 at 8.55 kHz, gave a gain of 1.04518 and −149.04 dBc at 28.7° on the extracted cell and 1.04601 and −142.58 dBc at 87.4° on the model, but took the extracted cell 27.9 minutes on one core, so the test takes the 512-point record (2.7 minutes). Copies of the model with Cs twice too large, with a constant input conductance and with p1 exchanged with p2e break, in turn, the gain at both tones, the magnitude and phase of the 1 MHz harmonic, and every bound (tests model-3.1 to 3.3). In one run of the test file, on one core of a shared machine, the extracted cell took 80.0 s for the 256-point record at reltol 1e-4 and the model 7.2 s at 1e-7, so the model runs 11 times faster at the comparison's settings. At the bench's reltol it took 1.5 s, 54 times faster. The whole file took 5.2 minutes, most of it the two extracted runs. Tests model-1.1 to 1.9 give the generator a whole run and refused ones built in the test's folder, and model-1.10 holds the netlist hash written in the committed model against a fresh `signoff extract`, so a model left behind by a layout change fails. Test model-1.11 types the model out again from the sign-off run that `make check` has just made and requires the committed file unchanged, to the last printed digit. `.ci/run` compiles the model with openvaf before the run.
 
+The datasheet is typed out by `make datasheet` from the run folder of `signoff run signoff/sampler.toml`. views/run.tcl, which the model's generator shares, reads the run and refuses the same runs as for the model, and also a garbled value or a missing file. The generator takes each row's limit from the specification, its figures per corner from spec/values.csv and its status from spec/table.md, and stops if its own worst figure differs from signoff's. It reads the fft record at tt for the spectrum, the 40 offset samples at tt for the histogram (their mean and 3 sigma must give the run's offset figures), the pedestal bench's drive records for the gate drive, and the stress records, whose post script must give the run's stress figures. The pictures are SVG from views/plot.tcl and the layout PNG from doc/pictures/layout_png.py. `make check` types the page out again from its own run into build/datasheet and checks/datasheet.tcl holds it against doc/datasheet.md. Every figure must agree within one unit of its last printed digit and every whole number and word exactly, apart from the line that names the run. A mismatch asks for `make datasheet`. The pictures are typed out again but not compared, because the spectrum's floor near −150 dB differs from machine to machine.
+
 ## Not built yet
 
-The sampler's datasheet and the modulator bench are not built yet. Each stands in signoff/pending.
+The modulator bench is not built yet. It stands in signoff/pending.
