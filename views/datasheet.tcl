@@ -507,7 +507,7 @@ proc ::datasheet::page {figures} {
         set name [expr {$phase eq "p2d" ? "p2dp or p2dn" : $phase}]
         lappend lines "| $name | [fixed $rise 1] ns | [fixed $fall 1] ns |"
     }
-    lappend lines "" "Every figure below holds at the corners of the specification, on the extracted layout:" "" \
+    lappend lines "" "The figures below were measured on the extracted layout at the corners of the specification:" "" \
         "| corner | process | vdd | temperature | resistors and capacitors |" "|---|---|---|---|---|"
     foreach corner $corners {
         lappend lines "| [dict get $corner name] | [dict get $corner process] | [fixed [dict get $corner vdd] 2] V | [plain [dict get $corner temp]] C | [dict get $corner res] |"

@@ -2,7 +2,7 @@
 
 # Sampler datasheet
 
-Made from the whole run `signoff run signoff/sampler.toml` in build/signoff/sampler (signoff 1.6c, verdict OPEN, ended 2026-12-25 11:25 UTC, tree 840ebe2-dirty), extracted netlist sha256 c49dff5f626b87e6.
+Made from the whole run `signoff run signoff/sampler.toml` in build/signoff/sampler (signoff 1.6c, verdict OPEN, ended 2026-12-25 11:25 UTC, tree 266c095-dirty), extracted netlist sha256 c49dff5f626b87e6.
 
 The sampler is the input branch pair of the first integrator of a second-order 1-bit delta-sigma modulator at 1.8 V, 5.0 MHz and OSR 64. Each side's sampling capacitor (4 MIM units, 1.967 pF nominal) tracks the input through a bootstrapped nfet while its island is held at vcms, and is sampled when the bottom-plate switch opens (p1e). In the transfer phase the capacitor's input plate is driven to vrefp or vrefn by the DAC decision, and its island gives up its charge to the integrator's summing node (p2e). The cell contains only the kit's 1.8 V nfets and pfets, one low-threshold nfet per bootstrap cell and MIM capacitors. The integrator, its OTA and the clock generator are not part of it.
 
@@ -46,7 +46,7 @@ The phases are given from the rise of p1. The bottom-plate switch opens 0.70 ns 
 | p2dp or p2dn | 100.0 ns | 195.0 ns |
 | p2e | 100.0 ns | 194.3 ns |
 
-Every figure below holds at the corners of the specification, on the extracted layout:
+The figures below were measured on the extracted layout at the corners of the specification:
 
 | corner | process | vdd | temperature | resistors and capacitors |
 |---|---|---|---|---|
