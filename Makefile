@@ -8,7 +8,7 @@ CELLS = nsampler $(SUBCELLS) sampler
 CONFIGS = nsampler subcells sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit cells views lef layout centroid guard-ring pictures datasheet datasheet-check parasitics signoff constants size example fft-long convergence test test-sizer check clean
+.PHONY: all kit cells views lef layout centroid guard-ring pictures datasheet datasheet-check parasitics signoff constants size example fft-long convergence loop loop-study loop-scatter test test-sizer check clean
 
 all: signoff
 
@@ -136,6 +136,22 @@ convergence: cells
 	done
 	tclsh benches/convergence.tcl signoff/sampler.limits.toml $(RUNS) \
 	  $$(for pair in $(PAIRS); do for corner in $(PAIR_CORNERS); do printf '%s@%s,' $$pair $$corner; done; done | sed 's/,$$//')
+
+# the ideal loop of the modulator: one record of design/loop.tcl at the fixed
+# J and start phase, the study that types design/loop.tcl out (the three
+# attempts, the scatter and what the loop asks of the circuit, about 13
+# minutes on one core), and the scatter of any loop file over 16 start phases
+# and 8 noise seeds
+LOOP ?= design/loop.tcl
+
+loop:
+	tclsh loop/study.tcl run $(LOOP)
+
+loop-study:
+	tclsh loop/study.tcl study design/loop.tcl
+
+loop-scatter:
+	tclsh loop/study.tcl scatter $(LOOP)
 
 test:
 	tclsh tests/all.tcl

@@ -24,8 +24,13 @@ then. Part numbers follow the order of work in the Borsamp architecture.
        are recorded, and the row stays printed as unmet with the best figure
        if they show it out of reach. The SNDR script is checked against a
        synthetic sine with known white noise.
-     - Not built yet. Part 9 builds the ideal-loop test, doc/modulator.md and
-       the modulator bench at tt, ss_hot and ff_hot.
+     - The loop study in doc/modulator.md: three attempts give 70.16, 73.67
+       and 73.94 dB (power mean of eight 65536-point records), so the ideal
+       loop lies under the row, which stays in signoff/pending. Tests
+       sndr-1.1 onwards check the SNDR script on synthetic records, loop-3.2
+       and loop-3.4 the linear model against the hand sum, and loop-5.x run
+       the three attempts' 4096-point records in CI. The modulator bench at
+       tt, ss_hot and ff_hot is not built yet.
    * - DR2
      - An nfet with its source at 0.9 V and its gate at 1.8 V is at threshold
        at tt and ss at -40 C, so a bottom-plate switch at that level leaves
@@ -129,8 +134,30 @@ then. Part numbers follow the order of work in the Borsamp architecture.
      - Cs is sized at the low-capacitance corner. The phase-two noise source
        sits in the reference path.
      - Sizer tests capacitor-2.1 and capacitor-2.2 (the low density sets
-       the unit side in either order). The modulator's noise-only run is not
-       built yet; part 9 builds it.
+       the unit side in either order). The ideal loop with 4kT/Cs at 125 C
+       and the low-capacitance Cs reads 73.61 dB against 73.94 dB without
+       noise (doc/modulator.md). The modulator's noise-only run is not
+       built yet.
+   * - DR10
+     - Three 4160-cycle modulator runs at the measured 0.36 s a cycle of the
+       schematic sampler cost about 75 CPU minutes before the OTA macro, the
+       second integrator and extraction, and the whole CI about 135.
+     - high
+     - The budget holds measured costs. The modulator work measures the
+       extracted loop's cycle first, brings it down without touching the
+       row, starts those runs first and records the two-core wall time.
+     - Not built yet. The modulator bench is not built, and doc/budget.md
+       holds the loop study's costs only.
+   * - DR11
+     - A single 4096-point record decides a 74 dB verdict inside its own
+       scatter of about 5 dB over start phases.
+     - high
+     - The study and the bench record the power mean and spread over 16
+       start phases and 8 noise seeds beside the judged record.
+     - The scatter table of doc/modulator.md (`make loop-scatter`): 128
+       records of the chosen loop give a power mean of 73.95 dB, from 70.02
+       to 80.20 dB, against 73.85 dB for the judged record. The modulator
+       row in signoff/pending carries these figures.
    * - DR12
      - The bootstrap cell puts more than the kit's 1.95 V across devices at
        the edges of p1, which a reliability review would refuse, and a naive
@@ -246,6 +273,8 @@ Second review
      - The modulator bench scores at J = 7, so harmonics two to four lie in
        band, from a start phase at which the ideal loop's SNDR is no higher
        than its long-record figure.
-     - Not built yet. The rule stands in the modulator row of
-       signoff/pending, and part 9 builds the bench with it. The 38 % share
-       is a hand sum of k^4 over the bins.
+     - The loop study fixes J = 7 and the start phase 2π·5/16, whose
+       record (73.85 dB) is the highest of the chosen loop's 16 that is not
+       above its 65536-point figure (73.97 dB). Both are in design/loop.tcl.
+       The bench is not built yet. The 38 % share is a hand sum of k^4 over
+       the bins.

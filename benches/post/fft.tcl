@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require math::fourier
+source [file join [file dirname [info script]] record.tcl]
 
 namespace eval ::fft {}
 
@@ -42,60 +43,16 @@ proc ::fft::check_bin {bin points} {
     return $bin
 }
 
-# decimal form only, read by scan so that leading zeros stay decimal
 proc ::fft::sample_value {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-        || [scan $text %g value] != 1 || abs($value) > 1.7976931348623157e308} {
-        error "fft: sample '$text' is not a finite number"
-    }
-    return $value
+    ::record::number_value fft sample $text
 }
 
 proc ::fft::read_record {path} {
-    if {![file exists $path]} {
-        error "fft: no record at $path"
-    }
-    if {[catch {open $path} channel]} {
-        error "fft: cannot read $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "fft: $path is empty"
-    }
-
-    set header [dict create]
-    set samples {}
-    set number 0
-    foreach line [split [string trimright $text] \n] {
-        incr number
-        set place "(line $number of $path)"
-        if {![regexp {^\s*(points|bin|sample)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            set shown [string range [string trim $line] 0 59]
-            error "fft: '$shown' is not a points, bin or sample line $place"
-        }
-        if {$key eq "sample"} {
-            if {[catch {sample_value $value} sample]} {
-                error "$sample $place"
-            }
-            lappend samples $sample
-            continue
-        }
-        if {[dict exists $header $key]} {
-            error "fft: a second $key line $place"
-        }
-        if {[llength $samples] > 0} {
-            error "fft: the $key line comes after the samples $place"
-        }
-        dict set header $key [list $value $place]
-    }
+    set record [::record::read_samples fft $path {points bin}]
+    set header [dict get $record header]
+    set samples [dict get $record samples]
 
     # header values
-    foreach key {points bin} {
-        if {![dict exists $header $key]} {
-            error "fft: no $key line in $path"
-        }
-    }
     lassign [dict get $header points] value place
     if {[catch {check_points $value} points]} {
         error "$points $place"

@@ -77,10 +77,9 @@ proc ::record::single_value {script key text} {
     return [number_value $script $key $text]
 }
 
-# reference = R once, then a case, vin, code and output line per entry
-proc ::record::read_record {script path cases} {
-    check_cases $script $cases
-    if {![file exists $path]} {
+# the text of a record, which must be there and hold something
+proc ::record::record_text {script path} {
+    if {![file isfile $path]} {
         error "$script: no record at $path"
     }
     if {[catch {open $path} channel]} {
@@ -91,6 +90,54 @@ proc ::record::read_record {script path cases} {
     if {[string trim $text] eq ""} {
         error "$script: $path is empty"
     }
+    return $text
+}
+
+# header lines, each key once, then one sample line a value, as the fft and
+# sndr records hold them. returns the header (key to value and place) and
+# the samples
+proc ::record::read_samples {script path keys} {
+    check_script $script
+    set text [record_text $script $path]
+
+    set allowed [concat $keys sample]
+    set header [dict create]
+    set samples {}
+    set number 0
+    foreach line [split [string trimright $text] \n] {
+        incr number
+        set place "(line $number of $path)"
+        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value] || $key ni $allowed} {
+            set shown [string range [string trim $line] 0 59]
+            error "$script: '$shown' is not a [either $allowed] line $place"
+        }
+        if {$key eq "sample"} {
+            if {[catch {number_value $script sample $value} sample]} {
+                error "$sample $place"
+            }
+            lappend samples $sample
+            continue
+        }
+        if {[dict exists $header $key]} {
+            error "$script: a second $key line $place"
+        }
+        if {[llength $samples] > 0} {
+            error "$script: the $key line comes after the samples $place"
+        }
+        dict set header $key [list $value $place]
+    }
+    foreach key $keys {
+        if {![dict exists $header $key]} {
+            error "$script: no $key line in $path"
+        }
+    }
+    return [dict create header $header samples $samples]
+}
+
+# reference = R once, then a case, vin, code and output line per entry
+proc ::record::read_record {script path cases} {
+    check_cases $script $cases
+    set text [record_text $script $path]
 
     set record [dict create reference {}]
     foreach case $cases {

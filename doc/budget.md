@@ -4,7 +4,11 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit 266c095 (the datasheet typed out again from the run and compared; run beside a one-core loop study, so its wall time is high; SIGNOFF OPEN sampler, 686 cases and three listed misses) | 8 | none | 1103.4 s | 2968 s |
 | `.ci/run` on commit 4cf2402 (the three views, openvaf compile, model tests with two extracted fft runs; SIGNOFF OPEN sampler, 593 cases and three listed misses) | 8 | none | 1096.4 s | 2816 s |
+| `make loop-study` on the working tree of 266c095, one core, beside `make test` | 8 | any | 12.9 min | 12.9 min |
+| `tclsh loop/study.tcl scatter` of the plain loop (128 records of 4096 points), `make loop` | 8 | any | 11.8 s, 0.2 s | same |
+| `tclsh tests/loop/loop.test` (41 cases, the three attempts' 4096-point records and two 65536-point linear-model runs) and `tclsh tests/bench/sndr.test` (42) | 8 | any | about 6 s each | same |
 | `make datasheet-check` on the working tree of 840ebe2 with the datasheet (layout PNG, the generator on the sign-off run with three stress records, the comparison) | 8 | sign-off run | 13.8 s | 13.7 s |
 | `tclsh tests/views/datasheet.test` (40 cases on the committed fixture run), `tclsh tests/views/plot.test` (25) and `tclsh tests/checks/datasheet.test` (28) | 8 | any | 5.5 s, 0.9 s and 0.3 s | same |
 | `tclsh tests/all.tcl tests/views` with model.test (the extracted cell at 256 and 512 points at tt, the model five times, one thread each, on a shared machine) | 8 | sign-off run | 6.0 min | about 5.2 CPU min for model.test |
