@@ -72,21 +72,19 @@ proc ::model::capacitances {netlist} {
             dict set result ${key}_$side 0.0
         }
     }
+    set capacitors [::borsamp::read_wiring $netlist]
     set text [regsub -all {\n\+} [read_text $netlist] " "]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        set name [string toupper [string index [lindex $words 0] 0]]
-        if {$name eq "X" && [lindex $words 3] eq $mim} {
+        if {[string toupper [string index [lindex $words 0] 0]] eq "X" && [lindex $words 3] eq $mim} {
             lassign $words - upper lower
             regexp {\sw=(\S+)} $line -> w
             regexp {\sl=(\S+)} $line -> l
-            set value [expr {$kit(sw_cap_mim_ca) * ($w + $dw) * ($l + $dw)}]
-        } elseif {$name eq "C"} {
-            lassign $words - upper lower value
-            set value [string map {f e-15 p e-12} $value]
-        } else {
-            continue
+            lappend capacitors [list $upper $lower [expr {$kit(sw_cap_mim_ca) * ($w + $dw) * ($l + $dw)}]]
         }
+    }
+    foreach capacitor $capacitors {
+        lassign $capacitor upper lower value
         foreach side {p n} {
             set pair [list island$side plate$side]
             if {[lsort [list $upper $lower]] eq $pair} {
