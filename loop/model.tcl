@@ -122,7 +122,8 @@ proc ::loop::simulate {loop args} {
     }
 
     # leaky first integrator: charge conservation at the summing node with
-    # the OTA's gain A gives x1 <- p x1 + b (input), b = a1 / (1 + (1 + a1)/A)
+    # the OTA's gain A gives x1 <- p x1 + b (a1 (u - v) - g x2),
+    # b = 1 / (1 + (1 + a1)/A)
     set pole 1.0
     set scale 1.0
     if {$gain ne ""} {
@@ -150,14 +151,12 @@ proc ::loop::simulate {loop args} {
         }
         if {$quantizer eq "sign"} {
             set v [expr {$x2 >= 0.0 ? 1.0 : -1.0}]
-            set d $v
         } else {
             set v [expr {$quantizer_gain * $x2 + $quantizer_noise * [gaussian]}]
-            set d $v
         }
-        set update [expr {$scale * ($a1 * ($u - $d) - $g * $x2)}]
+        set update [expr {$scale * ($a1 * ($u - $v) - $g * $x2)}]
         set next1 [expr {$pole * $x1 + $update}]
-        set x2 [expr {$x2 + $a2 * ($x1 - $d)}]
+        set x2 [expr {$x2 + $a2 * ($x1 - $v)}]
         if {$n >= $startup} {
             lappend outputs $v
             set peak1 [expr {max($peak1, abs($x1))}]

@@ -186,13 +186,12 @@ proc ::study::sweep {loop option values reference} {
     return [list $figures $first]
 }
 
-proc ::study::requirements {loop sizes} {
+# reference is the loop's own averaged figure
+proc ::study::requirements {loop sizes reference} {
     variable gains
     variable settlings
-    variable record
     set full [expr {[dict get $sizes spec vrefp] - [dict get $sizes spec vrefn]}]
     set ideal [long_record $loop]
-    set reference [averaged $loop]
 
     lassign [sweep $loop gain $gains $reference] by_gain least_gain
     lassign [sweep $loop settling $settlings $reference] by_settling worst_settling
@@ -298,7 +297,7 @@ proc ::study::study {root} {
     set chosen [lindex $attempts [expr {[dict get $chosen number] - 1}]]
 
     set noise [thermal_noise $sizes]
-    set requirements [requirements [dict get $chosen loop] $sizes]
+    set requirements [requirements [dict get $chosen loop] $sizes [dict get $chosen averaged]]
     return [dict create attempts $attempts chosen $chosen search [dict get $found table] \
         single [dict get $chosen single] \
         record [dict merge $record [dict create phase_index $index phase [phase $index]]] \
