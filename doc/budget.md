@@ -4,6 +4,7 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit f91052a (with the loop and SNDR tests, 769 cases; run beside a one-core loop study; SIGNOFF OPEN sampler and three listed misses) | 8 | none | 1124.5 s | 2694 s |
 | `.ci/run` on commit 266c095 (the datasheet typed out again from the run and compared; run beside a one-core loop study, so its wall time is high; SIGNOFF OPEN sampler, 686 cases and three listed misses) | 8 | none | 1103.4 s | 2968 s |
 | `.ci/run` on commit 4cf2402 (the three views, openvaf compile, model tests with two extracted fft runs; SIGNOFF OPEN sampler, 593 cases and three listed misses) | 8 | none | 1096.4 s | 2816 s |
 | `make loop-study` on the working tree of 266c095, one core, beside `make test` | 8 | any | 12.9 min | 12.9 min |
