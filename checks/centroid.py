@@ -44,6 +44,28 @@ def find_units(layout, cell, l2n, layers, names):
     return units
 
 
+# strips are dummies narrower than the active units in one axis only, and
+# hold no site. the unit size is the active units' median, so one unit of a
+# wrong size does not move it
+def split_strips(units, sides, dummy):
+    active = [unit for unit in units if (unit.top, unit.bottom) in sides.values()]
+    if not active:
+        return units, []
+    width = statistics.median(unit.box.width() for unit in active)
+    height = statistics.median(unit.box.height() for unit in active)
+
+    kept = []
+    strips = []
+    for unit in units:
+        narrow_x = width - unit.box.width() > GRID + SLACK
+        narrow_y = height - unit.box.height() > GRID + SLACK
+        if (unit.top, unit.bottom) == (dummy, dummy) and narrow_x != narrow_y:
+            strips.append(unit.box)
+        else:
+            kept.append(unit)
+    return kept, strips
+
+
 # sites along one axis: centres closer than join belong to one column (or
 # row). the pitch is the median spacing of neighbouring columns and the origin
 # the median offset of all units, so the grid is the one most units agree on
@@ -142,23 +164,64 @@ def check_centroids(units, sides):
     return findings
 
 
-def check_neighbours(units):
+# one axis of the gap between a unit's capm and the neighbouring site's
+# centre, or the capm itself for a step of 0. an unmeasured pitch gives none
+def window(low, high, centre, pitch, step):
+    if step == 0:
+        return low, high
+    if pitch == 0:
+        return None
+    return (high, centre + pitch) if step > 0 else (centre - pitch, low)
+
+
+def overlap(first, second):
+    return min(first[1], second[1]) - max(first[0], second[0])
+
+
+def contains(outer, inner):
+    return outer[0] - inner[0] <= GRID + SLACK and inner[1] - outer[1] <= GRID + SLACK
+
+
+# a strip beside an edge must run the whole edge of the capm, one in a corner
+# need only reach into it
+def covered(unit, step_x, step_y, strips, pitches):
+    window_x = window(unit.box.left, unit.box.right, unit.x, pitches[0], step_x)
+    window_y = window(unit.box.bottom, unit.box.top, unit.y, pitches[1], step_y)
+    if window_x is None or window_y is None:
+        return False
+
+    for strip in strips:
+        range_x = (strip.left, strip.right)
+        range_y = (strip.bottom, strip.top)
+        if overlap(range_x, window_x) <= GRID + SLACK or overlap(range_y, window_y) <= GRID + SLACK:
+            continue
+        if step_x == 0 and not contains(range_x, window_x):
+            continue
+        if step_y == 0 and not contains(range_y, window_y):
+            continue
+        return True
+    return False
+
+
+def check_neighbours(units, strips, pitches):
     findings = []
     taken = {(unit.column, unit.row) for unit in units}
     for unit in units:
         if unit.side in (None, "dummy"):
             continue
-        missing = [f"column {column} row {row}"
-                   for row in (unit.row + 1, unit.row, unit.row - 1)
-                   for column in (unit.column - 1, unit.column, unit.column + 1)
-                   if (column, row) not in taken]
+        missing = [f"column {unit.column + step_x} row {unit.row + step_y}"
+                   for step_y in (1, 0, -1)
+                   for step_x in (-1, 0, 1)
+                   if (unit.column + step_x, unit.row + step_y) not in taken
+                   and not covered(unit, step_x, step_y, strips, pitches)]
         if missing:
             findings.append(f"neighbours: unit at {unit.where()} has no unit at {', '.join(missing)}")
     return findings
 
 
-def report(units, sides, pitches):
+def report(units, strips, sides, pitches):
     print(f"units: {len(units)}, of which {sum(unit.side == 'dummy' for unit in units)} dummy")
+    print(f"strips: {len(strips)}")
     print(f"pitch: {pitches[0]:.4f} um in x, {pitches[1]:.4f} um in y")
     for side in sides:
         count = sum(unit.side == side for unit in units)
@@ -198,14 +261,15 @@ def main():
         print(f"centroid: {error}", file=sys.stderr)
         return 2
 
+    units, strips = split_strips(units, sides, options.dummy)
     findings, pitches = check_grid(units)
     findings += check_size(units)
     findings += check_plates(units, sides, options.dummy)
     findings += check_counts(units, sides)
     findings += check_centroids(units, sides)
-    findings += check_neighbours(units)
+    findings += check_neighbours(units, strips, pitches)
 
-    report(units, sides, pitches)
+    report(units, strips, sides, pitches)
     for finding in findings:
         print(finding)
     print("centroid: FAIL" if findings else "centroid: pass")

@@ -31,9 +31,13 @@ NETS = {"P": ("islandp", "platep"), "N": ("islandn", "platen"), "D": ("vss", "vs
 #   stray C R NAME        label inside the unit's own cell, on its top plate
 #   names L TOP BOTTOM    nets of the units of letter L
 #   labels none           no labels in the top cell
+#   strip X1 Y1 X2 Y2 [TOP BOTTOM]
+#                         capm of a strip dummy, lower left and upper right
+#                         corners from the sites' origin (site C R is centred
+#                         at C X, R Y for pitch X Y); nets vss vss unless given
 def read_case(path):
     case = {"side": (10.0, 10.0), "pitch": (13.0, 13.0), "rows": [], "move": {},
-            "grow": {}, "nets": {}, "stray": {}, "names": dict(NETS), "labels": True}
+            "grow": {}, "nets": {}, "stray": {}, "names": dict(NETS), "labels": True, "strips": []}
     with open(path) as source:
         for number, line in enumerate(source, 1):
             words = line.split("#")[0].split()
@@ -54,6 +58,13 @@ def read_case(path):
                 case["names"][values[0]] = (values[1], values[2])
             elif key == "labels":
                 case["labels"] = values[0] != "none"
+            elif key == "strip":
+                if len(values) not in (4, 6):
+                    sys.exit(f"{path}:{number}: strip takes X1 Y1 X2 Y2 and optionally TOP BOTTOM")
+                corners = tuple(float(value) for value in values[:4])
+                if corners[0] >= corners[2] or corners[1] >= corners[3]:
+                    sys.exit(f"{path}:{number}: strip corners are lower left, then upper right")
+                case["strips"].append((corners, tuple(values[4:]) or NETS["D"]))
             else:
                 sys.exit(f"{path}:{number}: unknown keyword {key}")
     case["rows"].reverse()
@@ -102,6 +113,17 @@ def draw_unit(cell, width, height):
             "met2": (width + 1.15, height * 0.25), "met3": (width + 0.45, middle_y)}
 
 
+# a strip dummy: met3 plate, capm, and met4 over the capm joined by via3,
+# without the unit's tab
+def draw_strip(cell, width, height):
+    middle_x, middle_y = width / 2, height / 2
+    box(cell, CAPM, 0, 0, width, height)
+    box(cell, MET3, -0.2, -0.2, width + 0.2, height + 0.2)
+    box(cell, MET4, 0.2, 0.2, width - 0.2, height - 0.2)
+    cuts(cell, VIA3, middle_x - 0.6, middle_y - 0.6, middle_x + 0.6, middle_y + 0.6)
+    return {"top": (middle_x, middle_y), "met3": (-0.1, middle_y)}
+
+
 def draw(case, path):
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -132,6 +154,17 @@ def draw(case, path):
             if bottom_net != "-":
                 metal, layer = BOTTOM_LABEL[letter]
                 label(array, layer, bottom_net, x + points[metal][0], y + points[metal][1])
+
+    for number, ((x1, y1, x2, y2), (top_net, bottom_net)) in enumerate(case["strips"], 1):
+        strip = layout.create_cell(f"strip_{number}")
+        points = draw_strip(strip, x2 - x1, y2 - y1)
+        array.insert(kdb.DCellInstArray(strip.cell_index(), kdb.DTrans(kdb.DVector(x1, y1))))
+        if not case["labels"]:
+            continue
+        if top_net != "-":
+            label(array, TOP_LABEL, top_net, x1 + points["top"][0], y1 + points["top"][1])
+        if bottom_net != "-":
+            label(array, BOTTOM_LABEL["D"][1], bottom_net, x1 + points["met3"][0], y1 + points["met3"][1])
 
     layout.write(path)
 

@@ -33,7 +33,7 @@ proc check_case {name args} {
     lassign [run_check [draw_case $name] caparray {*}$args] status printed
     set lines [split [string trimright $printed \n] \n]
     set findings [lmap line [lrange $lines 0 end-1] {
-        if {[regexp {^(units:|pitch:|side )} $line]} continue
+        if {[regexp {^(units:|strips:|pitch:|side )} $line]} continue
         set line
     }]
     list $status $findings [lindex $lines end]
@@ -246,5 +246,79 @@ test centroid-7.5 {a layout without units is refused} -body {
 test centroid-7.6 {a layout without labels is refused} -body {
     refused [draw_case no_labels] caparray
 } -result {2 {} {centroid: no net labels on met2, met3 or met4 in caparray}}
+
+# strip dummies. sites are 13 um apart and units 10 um wide, so the lower
+# left unit's capm runs from 8 to 18 um and its left window from 0 to 8 um
+test centroid-8.1 {P N N P over N P P N with a strip along every outer edge passes} -body {
+    check_case strips
+} -result {0 {} {centroid: pass}}
+
+test centroid-8.2 {strips are counted apart from the units} -body {
+    lassign [run_check [draw_case strips] caparray] status printed
+    lsearch -all -inline -regexp [split $printed \n] {^(units|strips):}
+} -result {{units: 8, of which 0 dummy} {strips: 12}}
+
+test centroid-8.3 {the strip of one edge missing fails for its unit} -body {
+    check_case strip_missing
+} -result {1 {{neighbours: unit at column 1 row 1 (13.000, 13.000) has no unit at column 0 row 1}} {centroid: FAIL}}
+
+test centroid-8.4 {strips a grid step short of either end of an edge pass} -body {
+    check_case strip_span_one_step
+} -result {0 {} {centroid: pass}}
+
+test centroid-8.5 {a strip starting two grid steps short of its edge fails} -body {
+    check_case strip_span_low_two_steps
+} -result {1 {{neighbours: unit at column 2 row 1 (26.000, 13.000) has no unit at column 2 row 0}} {centroid: FAIL}}
+
+test centroid-8.6 {a strip ending two grid steps short of its edge fails} -body {
+    check_case strip_span_high_two_steps
+} -result {1 {{neighbours: unit at column 1 row 2 (13.000, 26.000) has no unit at column 0 row 2}} {centroid: FAIL}}
+
+test centroid-8.7 {a strip two grid steps into a corner covers the corner} -body {
+    check_case strip_corner_in
+} -result {0 {} {centroid: pass}}
+
+test centroid-8.8 {strips a grid step short of a corner fail for the diagonal} -body {
+    check_case strip_corner_short
+} -result {1 {{neighbours: unit at column 1 row 1 (13.000, 13.000) has no unit at column 0 row 0} {neighbours: unit at column 4 row 2 (52.000, 26.000) has no unit at column 5 row 3}} {centroid: FAIL}}
+
+test centroid-8.9 {a strip two grid steps inside the next site's centre passes} -body {
+    check_case strip_far
+} -result {0 {} {centroid: pass}}
+
+test centroid-8.10 {a strip a grid step beyond the next site's centre fails} -body {
+    check_case strip_beyond
+} -result {1 {{neighbours: unit at column 1 row 1 (13.000, 13.000) has no unit at column 0 row 1}} {centroid: FAIL}}
+
+test centroid-8.11 {a strip with its met3 off vss is a unit and fails} -body {
+    check_case strip_half
+} -result {1 {{grid: unit at column 1 row 1 (5.000, 13.000) is +5.0000 um off its site in x} {size: unit widths range from 2.000 um at column 1 row 1 (5.000, 13.000) to 10.000 um at column 2 row 1 (13.000, 13.000)} {size: unit heights range from 10.000 um at column 2 row 1 (13.000, 13.000) to 12.000 um at column 1 row 1 (5.000, 13.000)} {plates: unit at column 1 row 1 (5.000, 13.000) has its capm on vss and its met3 on platep}} {centroid: FAIL}}
+
+test centroid-8.12 {a vss square narrower than a unit both ways fails the size check} -body {
+    check_case strip_square
+} -result {1 {{size: unit widths range from 2.000 um at column 1 row 1 (0.000, 0.000) to 10.000 um at column 2 row 2 (13.000, 13.000)} {size: unit heights range from 2.000 um at column 1 row 1 (0.000, 0.000) to 10.000 um at column 2 row 2 (13.000, 13.000)}} {centroid: FAIL}}
+
+test centroid-8.13 {a strip a grid step shorter than a unit is still a strip} -body {
+    check_case strip_length_one_step
+} -result {0 {} {centroid: pass}}
+
+test centroid-8.14 {a strip two grid steps shorter than a unit fails the size check} -body {
+    check_case strip_length_two_steps
+} -result {1 {{grid: unit at column 1 row 1 (5.000, 13.000) is +5.0000 um off its site in x} {size: unit widths range from 2.000 um at column 1 row 1 (5.000, 13.000) to 10.000 um at column 2 row 1 (13.000, 13.000)} {size: unit heights range from 9.990 um at column 1 row 1 (5.000, 13.000) to 10.000 um at column 2 row 1 (13.000, 13.000)}} {centroid: FAIL}}
+
+test centroid-8.15 {strips on two edges and dummy units on the other two pass} -body {
+    check_case strip_mixed
+} -result {0 {} {centroid: pass}}
+
+test centroid-8.16 {one row of units with strips all round fails above and below} -body {
+    lassign [check_case strip_row] status findings verdict
+    list $status [llength $findings] [lindex $findings 0] $verdict
+} -result {1 4 {neighbours: unit at column 1 row 1 (13.000, 13.000) has no unit at column 0 row 2, column 1 row 2, column 2 row 2, column 0 row 0, column 1 row 0, column 2 row 0} {centroid: FAIL}}
+
+test centroid-8.17 {a strip line short of a corner stops the drawing} -body {
+    set fixture [write_text [file join $drawn strip_garbled.case] "row P N\nstrip 4 7 6\n"]
+    catch {exec [python] [file join $root tests checks array_case.py] $fixture [file join $drawn strip_garbled.gds]} complaint
+    set complaint
+} -match glob -result {*strip takes X1 Y1 X2 Y2 and optionally TOP BOTTOM}
 
 cleanupTests
