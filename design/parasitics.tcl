@@ -2,6 +2,6 @@
 # remakes it. units: F
 
 set parasitics {
-    boot 1.708e-14 boot_where xin
-    floating 5.775e-14 floating_where p
+    boot 1.701e-14 boot_where xin
+    floating 1.138e-13 floating_where n
 }

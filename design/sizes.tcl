@@ -12,9 +12,9 @@ set sizes {
         summing {w 4.45 l 0.15 ron 646.2 corner ss_hot where {island 0.700 V, vcms 0.700 V}}
         reference {w 3.81 l 0.15 wp 14.94 ron 645.9 corner ss_cold where {reference 1.3 V, plate 1.3 V}}
     }
-    floating {dv 0.0325 charge 4.991e-15 node 7.676e-14 corner ff_hot where {input 0.5 V}}
-    bootstrap {side 15.91 cb 4.537e-13 needed 4.537e-13 corner ff_hot share 0.9000 drive_corner ff_hot devices {bottom 2.10 precharge 8.40 pass 1.05 tie 0.42 guard 4.20 discharge 0.42 ground 0.42 follow 1.05 relay 1.05 lift 1.05} lengths {bottom 0.15 precharge 0.15 pass 0.15 tie 0.15 guard 0.15 discharge 0.50 ground 0.50 follow 0.15 relay 0.15 lift 0.15} lvt {guard}}
-    wiring {boot 1.708e-14 floating 5.775e-14 source design/parasitics.tcl}
+    floating {dv 0.0188 charge 4.991e-15 node 1.328e-13 corner ff_hot where {input 0.5 V}}
+    bootstrap {side 15.90 cb 4.531e-13 needed 4.53e-13 corner ff_hot share 0.9000 drive_corner ff_hot devices {bottom 2.10 precharge 8.40 pass 1.05 tie 0.42 guard 4.20 discharge 0.42 ground 0.42 follow 1.05 relay 1.05 lift 1.05} lengths {bottom 0.15 precharge 0.15 pass 0.15 tie 0.15 guard 0.15 discharge 0.50 ground 0.50 follow 0.15 relay 0.15 lift 0.15} lvt {guard}}
+    wiring {boot 1.701e-14 floating 1.138e-13 source design/parasitics.tcl}
     buffer {first {n 2.00 p 5.00} last {n 4.00 p 10.00}}
     turn_off {time 1.042e-10 delay 7e-10 corner ff_hot}
     clocks {

@@ -1,7 +1,7 @@
 # caparray floorplan: the mim units of both sides in two rows inside a ring of
-# dummy units, P N N P ... in the lower row and the complement above. grid
-# rows 0 and 3 and columns 0 and units + 1 are the dummies. the upper half
-# of the grid is mirrored left to right, so the array is point symmetric
+# narrow dummy strips on vss, P N N P ... in the lower row and the complement
+# above, on grid rows 1 and 2 and columns 1 to units. the upper half of the
+# grid is mirrored left to right, so the array is point symmetric
 # about its centre and the wiring of one side is the other's turned by 180
 # degrees (exactly so when the unit count is a multiple of 4).
 #
@@ -140,27 +140,81 @@ proc join_across {column row} {
     rect metal3 [expr {$left - 0.05}] [expr {$y - $h}] [expr {$right + 0.05}] [expr {$y + $h}]
 }
 
-proc join_up {column row} {
-    set x [site_x $column]
-    rect metal3 [expr {$x - $::half}] [expr {[site_y $row] + $::half + 0.15}] \
-        [expr {$x + $::half}] [expr {[site_y [expr {$row + 1}]] - $::half - 0.15}]
-}
-
-# a dummy's top plate bridged to its own strip
-proc short_dummy {column row} {
-    global half inset strip
-    set sense [expr {[flipped $row] ? -1 : 1}]
-    set x [site_x $column]
-    set y [site_y $row]
-    rect metal4 [expr {$x + $sense * ($half - $inset - 0.3)}] [expr {$y - 1.0}] \
-        [expr {$x + $sense * ($half + $strip + 0.1)}] [expr {$y + 1.0}]
-}
-
-proc via3_pad {x y} {
-    foreach layer {metal3 metal4} {
-        rect $layer [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+# a dummy strip with its capm on box and both plates on vss. the generator's
+# plate contact runs along the right-hand side, or the left one when flipped.
+# returns the box of its met3
+proc place_strip {name box flip} {
+    global mim margin reach inset strip grid
+    lassign $box x1 y1 x2 y2
+    set w [format %.3f [expr {$x2 - $x1}]]
+    set l [format %.3f [expr {$y2 - $y1}]]
+    place_device $mim $name {0 0} [list w $w l $l nx 1 ny 1]
+    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
+    set centre [expr {([lindex $fixed 0] + [lindex $fixed 2]) / 2.0 * $grid}]
+    select cell $name
+    if {$flip} {
+        set bounds [select bbox]
+        set middle [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0 * $grid}]
+        sideways
+        set centre [expr {2 * $middle - $centre}]
     }
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    set dx [expr {($x1 + $x2) / 2.0 - $centre}]
+    set dy [expr {($y1 + $y2) / 2.0}]
+    if {$dy != 0} {
+        move [expr {$dy < 0 ? "s" : "n"}] [um [expr {abs($dy)}]]
+    }
+    if {$dx != 0} {
+        move [expr {$dx < 0 ? "w" : "e"}] [um [expr {abs($dx)}]]
+    }
+    select clear
+
+    # top plate tied to the plate contact
+    set y [expr {($y1 + $y2) / 2.0}]
+    if {$flip} {
+        rect metal4 [expr {$x1 + $inset + 0.3}] [expr {$y - 0.5}] [expr {$x1 - $strip - 0.1}] [expr {$y + 0.5}]
+        return [list [expr {$x1 - $reach}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+    }
+    rect metal4 [expr {$x2 - $inset - 0.3}] [expr {$y - 0.5}] [expr {$x2 + $strip + 0.1}] [expr {$y + 0.5}]
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $reach}] [expr {$y2 + $margin}]]
+}
+
+# a box turned by 180 degrees about the array's centre
+proc turned {box} {
+    global centre_x centre_y
+    lassign $box x1 y1 x2 y2
+    list [expr {2 * $centre_x - $x2}] [expr {2 * $centre_y - $y2}] [expr {2 * $centre_x - $x1}] [expr {2 * $centre_y - $y1}]
+}
+
+# met3 across the gap between two strips in one line
+proc join_strips {first second} {
+    lassign $first a1 b1 a2 b2
+    lassign $second c1 d1 c2 d2
+    if {$c1 > $a2} {
+        rect metal3 [expr {$a2 - 0.05}] [expr {max($b1, $d1)}] [expr {$c1 + 0.05}] [expr {min($b2, $d2)}]
+    } elseif {$a1 > $c2} {
+        rect metal3 [expr {$c2 - 0.05}] [expr {max($b1, $d1)}] [expr {$a1 + 0.05}] [expr {min($b2, $d2)}]
+    } elseif {$d1 > $b2} {
+        rect metal3 [expr {max($a1, $c1)}] [expr {$b2 - 0.05}] [expr {min($a2, $c2)}] [expr {$d1 + 0.05}]
+    } else {
+        rect metal3 [expr {max($a1, $c1)}] [expr {$d2 - 0.05}] [expr {min($a2, $c2)}] [expr {$b1 + 0.05}]
+    }
+}
+
+# met3 round a corner: along the side strip's width to the row strip's
+# height, then across to the row strip
+proc join_corner {side row} {
+    lassign $side s1 t1 s2 t2
+    lassign $row r1 q1 r2 q2
+    if {$q2 < $t1} {
+        rect metal3 $s1 $q1 $s2 [expr {$t1 + 0.05}]
+    } else {
+        rect metal3 $s1 [expr {$t2 - 0.05}] $s2 $q2
+    }
+    if {$r1 > $s2} {
+        rect metal3 $s1 $q1 [expr {$r1 + 0.05}] $q2
+    } else {
+        rect metal3 [expr {$r2 - 0.05}] $q1 $s2 $q2
+    }
 }
 
 # a label box at the end of a bus
@@ -171,16 +225,10 @@ proc end_box {x1 x2 y width} {
 start_cell caparray
 
 # place
-set last_column [expr {$units + 1}]
-for {set row 0} {$row < 4} {incr row} {
-    for {set column 0} {$column <= $last_column} {incr column} {
-        set active [expr {$row >= 1 && $row <= 2 && $column >= 1 && $column <= $units}]
-        if {$active} {
-            set c [expr {$column - 1}]
-            place_unit [unit_side $c $row]_${c}_[expr {$row - 1}] $column $row
-        } else {
-            place_unit dummy_${column}_$row $column $row
-        }
+for {set row 1} {$row <= 2} {incr row} {
+    for {set column 1} {$column <= $units} {incr column} {
+        set c [expr {$column - 1}]
+        place_unit [unit_side $c $row]_${c}_[expr {$row - 1}] $column $row
     }
 }
 
@@ -195,8 +243,8 @@ set low_plate [expr {[site_y 1] - $half - $clear - $plate_width / 2.0}]
 set low_island [expr {$low_plate - ($plate_width + $island_width) / 2.0 - $bus_gap}]
 set high_plate [expr {[site_y 2] + $half + $clear + $plate_width / 2.0}]
 set high_island [expr {$high_plate + ($plate_width + $island_width) / 2.0 + $bus_gap}]
-set left_edge [expr {[site_x 0] - $half - $reach}]
-set right_edge [expr {[site_x $last_column] + $half + $reach}]
+set p_island_end [expr {[column_x [expr {$units - 1}]] + $stub + 1.5}]
+set n_island_end [expr {[column_x 0] - $stub - 1.5}]
 
 # plates shared across the column gaps
 for {set c 0} {$c + 1 < $units} {incr c} {
@@ -248,7 +296,7 @@ for {set c 0} {$c < $units} {incr c} {
         riser metal4 $x [island_edge 1 -1] $low_island $island_width
     }
 }
-track metal4 [expr {[column_x 0] - $stub}] [expr {$right_edge - $island_width / 2.0}] $low_island $island_width
+track metal4 [expr {[column_x 0] - $stub}] $p_island_end $low_island $island_width
 for {set c0 0} {$c0 + 3 < $units} {incr c0 4} {
     set x1 [expr {[column_x $c0] + $stub}]
     set x2 [expr {[column_x [expr {$c0 + 3}]] - $stub}]
@@ -266,7 +314,7 @@ for {set c 0} {$c < $units} {incr c} {
         set last_stub $x
     }
 }
-track metal4 [expr {$left_edge + $island_width / 2.0}] $last_stub $high_island $island_width
+track metal4 $n_island_end $last_stub $high_island $island_width
 for {set c0 0} {$c0 + 3 < $units} {incr c0 4} {
     set x1 [expr {[column_x $c0] + $stub}]
     set x2 [expr {[column_x [expr {$c0 + 3}]] - $stub}]
@@ -275,22 +323,24 @@ for {set c0 0} {$c0 + 3 < $units} {incr c0 4} {
     track metal3 $x1 $x2 $high_plate $plate_width
 }
 
-# plates out to the edges: n from the strip side of the first upper unit,
-# p from the last lower unit
+# plate ends: n from the strip side of the first upper unit, p from the last
+# lower unit, each no further than that unit's contact strip
 set x [expr {[column_x 0] - $half}]
-rect metal3 [expr {$x - $reach}] [expr {[site_y 2] + $half + 0.15}] \
+set n_plate_end [expr {$x - $reach}]
+rect metal3 $n_plate_end [expr {[site_y 2] + $half + 0.15}] \
     [expr {$x - $margin}] [expr {$high_plate + $plate_width / 2.0}]
-track metal3 [expr {$left_edge + $plate_width / 2.0}] [expr {$x - $margin - $plate_width / 2.0}] $high_plate $plate_width
+track metal3 [expr {$n_plate_end + $plate_width / 2.0}] [expr {$x - $margin - $plate_width / 2.0}] $high_plate $plate_width
 set x [expr {[column_x [expr {$units - 1}]] + $half}]
+set p_plate_end [expr {$x + $reach}]
 if {$units % 4 == 0} {
     rect metal3 [expr {$x + $margin}] [expr {[site_y 1] - $half - 0.15}] \
-        [expr {$x + $reach}] [expr {$low_plate - $plate_width / 2.0}]
-    track metal3 [expr {$x + $margin + $plate_width / 2.0}] [expr {$right_edge - $plate_width / 2.0}] $low_plate $plate_width
+        $p_plate_end [expr {$low_plate - $plate_width / 2.0}]
+    track metal3 [expr {$x + $margin + $plate_width / 2.0}] [expr {$p_plate_end - $plate_width / 2.0}] $low_plate $plate_width
 } else {
     # the last lower p unit is the second last column here
     set x [expr {[column_x [expr {$units - 2}]] + $stub}]
     riser metal3 $x [plate_edge 1 -1] $low_plate $plate_width
-    track metal3 $x [expr {$right_edge - $plate_width / 2.0}] $low_plate $plate_width
+    track metal3 $x [expr {$p_plate_end - $plate_width / 2.0}] $low_plate $plate_width
 }
 
 # last column of a count that is not a multiple of 4: its lower n unit goes
@@ -316,45 +366,68 @@ if {$units % 4} {
     riser metal3 $target [plate_edge 2 1] $high_island $plate_width
 }
 
-# dummies: both plates on vss, joined round the ring except where the buses
-# leave
-for {set column 0} {$column <= $last_column} {incr column} {
-    foreach row {0 3} {
-        short_dummy $column $row
-        if {$column < $last_column} {
-            join_across $column $row
-        }
-    }
+# dummy strips: one a unit edge, 2 um wide, each as long as its edge and at
+# the outer ends of the lower and upper rows a little longer, so that the
+# corner units have a dummy across each diagonal. they keep the units' capm
+# clearance from the buses and from the units' own contact strips
+set strip_width 2.0
+set corner_reach 1.0
+set strip_gap 0.1
+set strip_top [expr {$low_island - $plate_width / 2.0 - $clear - $strip_gap}]
+set strip_bottom [expr {$strip_top - $strip_width}]
+set centre_x [expr {([column_x 0] + [column_x [expr {$units - 1}]]) / 2.0}]
+set centre_y [expr {([site_y 1] + [site_y 2]) / 2.0}]
+set left_strip [expr {[column_x 0] - $half - $reach - $clear}]
+set last [expr {$units - 1}]
+
+for {set c 0} {$c < $units} {incr c} {
+    set x1 [expr {[column_x $c] - $half - ($c == 0 ? $corner_reach : 0)}]
+    set x2 [expr {[column_x $c] + $half + ($c == $last ? $corner_reach : 0)}]
+    set box [list $x1 $strip_bottom $x2 $strip_top]
+    dict set strips lower_$c [place_strip lower_$c $box 0]
+    dict set strips upper_$c [place_strip upper_$c [turned $box] 1]
 }
 foreach row {1 2} {
-    short_dummy 0 $row
-    short_dummy $last_column $row
+    set box [list [expr {$left_strip - $strip_width}] [expr {[site_y $row] - $half}] $left_strip [expr {[site_y $row] + $half}]]
+    dict set strips left_$row [place_strip left_$row $box 1]
+    dict set strips right_[expr {3 - $row}] [place_strip right_[expr {3 - $row}] [turned $box] 0]
 }
-join_up 0 0
-join_up 0 1
-join_up $last_column 1
-join_up $last_column 2
 
-# vss across the two bus gaps, over the plate and under the island
-set x [site_x $last_column]
-set y [expr {($low_plate - $plate_width / 2.0 + $low_island + $island_width / 2.0) / 2.0}]
-via3_pad $x $y
-riser metal4 $x [island_edge 1 -1] $y 0.6
-riser metal3 $x $y [plate_edge 0 1] 0.4
-set x [site_x 0]
-set y [expr {($high_plate + $plate_width / 2.0 + $high_island - $island_width / 2.0) / 2.0}]
-via3_pad $x $y
-riser metal4 $x [island_edge 2 1] $y 0.6
-riser metal3 $x $y [plate_edge 3 -1] 0.4
+# ring: the strips' met3 joined across every gap and round the corners
+for {set c 0} {$c < $last} {incr c} {
+    set next [expr {$c + 1}]
+    join_strips [dict get $strips lower_$c] [dict get $strips lower_$next]
+    join_strips [dict get $strips upper_$c] [dict get $strips upper_$next]
+}
+join_strips [dict get $strips left_1] [dict get $strips left_2]
+join_strips [dict get $strips right_1] [dict get $strips right_2]
+join_corner [dict get $strips left_1] [dict get $strips lower_0]
+join_corner [dict get $strips right_1] [dict get $strips lower_$last]
+join_corner [dict get $strips left_2] [dict get $strips upper_0]
+join_corner [dict get $strips right_2] [dict get $strips upper_$last]
+
+# where the rows, channels and strips lie, for the cells that place this one
+set columns {}
+for {set c 0} {$c < $units} {incr c} {
+    lappend columns [column_x $c]
+}
+set channel [open build/gds/caparray.frame w]
+puts $channel [dict create side $side half $half reach $reach margin $margin clear $clear \
+                   columns $columns rows [list [site_y 1] [site_y 2]] centre [list $centre_x $centre_y] \
+                   low_plate $low_plate low_island $low_island high_plate $high_plate high_island $high_island \
+                   plate_width $plate_width island_width $island_width \
+                   p_island [list [expr {[column_x 0] - $stub}] $p_island_end] \
+                   n_island [list $n_island_end [expr {[column_x $last] + $stub}]] \
+                   strips $strips]
+close $channel
 
 # label
-set right_inner [expr {$right_edge - 1.0}]
-set left_inner [expr {$left_edge + 1.0}]
-port_label islandp 1 metal4 [end_box $right_inner $right_edge $low_island $island_width]
-port_label platep  2 metal3 [end_box $right_inner $right_edge $low_plate $plate_width]
-port_label islandn 3 metal4 [end_box $left_edge $left_inner $high_island $island_width]
-port_label platen  4 metal3 [end_box $left_edge $left_inner $high_plate $plate_width]
-port_label vss     5 metal4 {-2.0 -2.0 2.0 2.0}
+port_label islandp 1 metal4 [end_box [expr {$p_island_end - 1.0}] $p_island_end $low_island $island_width]
+port_label platep  2 metal3 [end_box [expr {$p_plate_end - 1.0}] $p_plate_end $low_plate $plate_width]
+port_label islandn 3 metal4 [end_box $n_island_end [expr {$n_island_end + 1.0}] $high_island $island_width]
+port_label platen  4 metal3 [end_box $n_plate_end [expr {$n_plate_end + 1.0}] $high_plate $plate_width]
+lassign [dict get $strips lower_0] x1 y1 x2 y2
+port_label vss     5 metal3 [list [expr {$x1 + 0.2}] $y1 [expr {$x1 + 1.2}] $y2]
 
 # write
 finish_cell caparray

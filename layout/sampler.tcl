@@ -1,11 +1,13 @@
-# sampler floorplan: the capacitor array in the middle, the switches of side p
-# in a column at its right edge by that side's exits, and the same column
-# turned by 180 degrees about the array's centre at its left edge for side n.
-# in each column the islandswitch sits at the island exit, the refswitches
-# stand above it and the bootswitch beside them. the phases come up a trunk
-# outside each column from the bus over the clock buffers, which sit in a row
-# under the array. the references, vcms and vdd come round the top of the
-# array to a lane outside each trunk. a p+ ring on vss closes round the cell.
+# sampler floorplan: the capacitor array in the middle inside its ring of
+# dummy strips. the reference switches and the islandswitch of side p lie
+# under the lower row of units, those of side n under the upper row, turned
+# by 180 degrees about the array's centre as the array itself is. under the
+# plates only li, met1 and met2 are drawn. the two bootswitches stand left of
+# the array with their capacitors in the rows, and the clock buffers in a
+# column left of them. the phases come down a trunk between the two, along a
+# channel under the array (side p) or over it (side n) and up or down a bus
+# inside the array's pitch. the references and vcms come in from the right.
+# a p+ ring on vss closes round the cell.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -35,30 +37,31 @@ proc read_subcell {cell} {
 foreach cell {clkbuf bootswitch refswitch islandswitch caparray} {
     read_subcell $cell
 }
+set channel [open build/gds/caparray.frame]
+set array [read $channel]
+close $channel
 start_cell sampler
 
-# a frame maps one side's coordinates into the cell's, x' = sx x + tx
-proc map_point {frame x y} {
-    lassign $frame sx sy tx ty
-    list [expr {$sx * $x + $tx}] [expr {$sy * $y + $ty}]
+# a transform maps a cell's or a side's coordinates into the cell's,
+# x' = a x + b y + tx, y' = c x + d y + ty
+proc map_point {t x y} {
+    lassign $t a b c d tx ty
+    list [expr {$a * $x + $b * $y + $tx}] [expr {$c * $x + $d * $y + $ty}]
 }
 
-proc map_rect {frame rect} {
+proc map_rect {t rect} {
     lassign $rect x1 y1 x2 y2
-    lassign [map_point $frame $x1 $y1] a b
-    lassign [map_point $frame $x2 $y2] c d
-    list [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]
+    lassign [map_point $t $x1 $y1] p q
+    lassign [map_point $t $x2 $y2] r s
+    list [expr {min($p, $r)}] [expr {min($q, $s)}] [expr {max($p, $r)}] [expr {max($q, $s)}]
 }
 
 proc compose {outer inner} {
-    lassign $outer sx sy tx ty
-    lassign $inner ix iy jx jy
-    list [expr {$sx * $ix}] [expr {$sy * $iy}] [expr {$sx * $jx + $tx}] [expr {$sy * $jy + $ty}]
-}
-
-proc inverse {frame} {
-    lassign $frame sx sy tx ty
-    list $sx $sy [expr {-$sx * $tx}] [expr {-$sy * $ty}]
+    lassign $outer a b c d tx ty
+    lassign $inner e f g h ux uy
+    list [expr {$a * $e + $b * $g}] [expr {$a * $f + $b * $h}] \
+        [expr {$c * $e + $d * $g}] [expr {$c * $f + $d * $h}] \
+        [expr {$a * $ux + $b * $uy + $tx}] [expr {$c * $ux + $d * $uy + $ty}]
 }
 
 proc mid {rect axis} {
@@ -66,7 +69,8 @@ proc mid {rect axis} {
     expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}
 }
 
-set frame {1 1 0 0}
+set identity {1 0 0 1 0 0}
+set frame $identity
 
 # drawing in the current frame
 proc rect {layer x1 y1 x2 y2} {
@@ -102,21 +106,39 @@ proc stack {x y from to} {
     }
 }
 
+# magic's orientation commands for each turn or mirror of a transform
+set orientations {
+    {1 0 0 1} {}
+    {-1 0 0 1} {sideways}
+    {1 0 0 -1} {upsidedown}
+    {-1 0 0 -1} {sideways upsidedown}
+    {0 1 -1 0} {{clockwise 90}}
+    {0 -1 1 0} {{clockwise 270}}
+    {0 1 1 0} {{clockwise 90} upsidedown}
+    {0 -1 -1 0} {{clockwise 90} sideways}
+}
+
 # an instance by its transform in the current frame. returns its outline and
 # pins in the frame's coordinates
 proc place {cell name local} {
-    global outline pins frame grid
-    set target [map_rect [compose $frame $local] $outline($cell)]
+    global outline pins frame grid orientations
+    set whole [compose $frame $local]
+    set target [map_rect $whole $outline($cell)]
     lassign $target x1 y1
     box values [um $x1] [um $y1] [um $x1] [um $y1]
     select cell [getcell $cell]
     identify $name
-    lassign [compose $frame $local] sx sy
-    if {$sx < 0} {
-        sideways
+    foreach command [dict get $orientations [lrange $whole 0 3]] {
+        {*}$command
     }
-    if {$sy < 0} {
-        upsidedown
+    lassign [lmap value [select bbox] {expr {$value * $grid}}] bx1 by1
+    set dx [expr {$x1 - $bx1}]
+    set dy [expr {$y1 - $by1}]
+    if {abs($dx) > 0.001} {
+        move [expr {$dx < 0 ? "w" : "e"}] [um [expr {abs($dx)}]]
+    }
+    if {abs($dy) > 0.001} {
+        move [expr {$dy < 0 ? "s" : "n"}] [um [expr {abs($dy)}]]
     }
     foreach value [select bbox] expected $target {
         if {abs($value * $grid - $expected) > 0.003} {
@@ -131,305 +153,439 @@ proc place {cell name local} {
     return $result
 }
 
-# transforms that put a cell's left edge on x and its origin at height y
+# transforms that put a cell's outline with its lower-left corner on x, y
 proc upright {cell x y} {
-    list 1 1 [expr {$x - [lindex $::outline($cell) 0]}] $y
+    lassign $::outline($cell) x1 y1
+    list 1 0 0 1 [expr {$x - $x1}] [expr {$y - $y1}]
 }
 
-proc flipped {cell x y} {
-    list 1 -1 [expr {$x - [lindex $::outline($cell) 0]}] $y
+# turned by 90 degrees clockwise, the cell's top to the right
+proc turned {cell x y} {
+    lassign $::outline($cell) x1 y1 x2 y2
+    list 0 1 -1 0 [expr {$x - $y1}] [expr {$y + $x2}]
 }
 
-# spacings and widths, um
-set margin 0.5
-set channel 2.2
-set pair_gap 0.6
-set lane 2.6
-set trunk_gap 1.2
+# mirrored left to right
+proc mirrored {cell x y} {
+    lassign $::outline($cell) x1 y1 x2 y2
+    list -1 0 0 1 [expr {$x + $x2}] [expr {$y - $y1}]
+}
 
-# the phase lines keep 1.2 um or more apart, and no line runs beside one
-# that switches on the same edge. at 0.5 um, with s1 beside s1b, about 20 fF
-# between them pushed the buffer outputs up to 0.18 V past the rails,
-# outside the kit's operating range
-set trunk_pitch 2.1
-set bus_pitch 1.5
-set static_pitch 1.0
-set island_width 0.3
-set plate_width 0.4
-set track_width 0.3
-set static_width 0.4
+# widths, um
+set line_width 0.4
+set phase_width 0.3
 set ring_width 0.8
-set phases {s1b s2p s1e s2n s1 s2pb s2e s2nb}
-set statics {vdd near far vcms}
 
 # the array, at the cell's origin
 box values 0 0 0 0
-set array [place caparray XCS {1 1 0 0}]
-lassign [dict get $array outline] ax1 ay1 ax2 ay2
-set cx [mid [dict get $array outline] x]
-set cy [mid [dict get $array outline] y]
+set placed [place caparray XCS $identity]
+lassign [dict get $placed outline] ax1 ay1 ax2 ay2
+lassign [dict get $array centre] cx cy
+lassign [dict get $array rows] row_p row_n
+lassign [dict get $array columns] column0 column1 column2 column3
+set half [dict get $array half]
+set reach [dict get $array reach]
+set turn [list -1 0 0 -1 [expr {2 * $cx}] [expr {2 * $cy}]]
 
-# one column in the coordinates of side p. returns the x of each trunk and
-# lane line, the heights where met3 taps them (taps) or where they must reach
-# on their own (reach), and the wires that go on to the edge and the ring
-proc draw_side {side} {
-    global frame array margin channel pair_gap lane trunk_gap trunk_pitch static_pitch
-    global island_width plate_width track_width static_width phases statics
-    set back [inverse $frame]
-    set island_exit [map_rect $back [dict get $array [dict get $side island]]]
-    set plate_exit [map_rect $back [dict get $array [dict get $side plate]]]
-    set x0 [lindex $island_exit 2]
-    set yi [mid $island_exit y]
-    set yp [mid $plate_exit y]
+# heights under the lower row in the coordinates of side p: the switches'
+# row from the units' lower edge, the phase lines over it, the references
+# and vcms under it. these lines are turned with the side
+set unit_bottom [expr {$row_p - $half}]
+set switch_bottom [expr {$unit_bottom + 0.25}]
+set levels_up {vdd 20.3 vss 21.2 s2nb 22.1 s1e 23.7 s2p 25.3 s2e 26.9 s2n 28.5}
+set levels_down {vcms 12.6 vrefp 13.5 vrefn 14.4}
+foreach {net y} $levels_up {
+    dict set level $net [expr {$switch_bottom + $y - 15.3}]
+}
+foreach {net y} $levels_down {
+    dict set level $net [expr {$switch_bottom + $y - 15.3}]
+}
 
-    # place
-    set island_y [mid [dict get $::pins(islandswitch) island] y]
-    set wing [place islandswitch [dict get $side wing] \
-                  [flipped islandswitch [expr {$x0 + $margin}] [expr {$yi + $island_y}]]]
-    set bottom [expr {[lindex [dict get $wing outline] 3] + $channel}]
-    set ref_y [expr {$bottom + [lindex $::outline(refswitch) 3]}]
-    set near [place refswitch [dict get $side near] [flipped refswitch [expr {$x0 + $margin}] $ref_y]]
-    set far [place refswitch [dict get $side far] \
-                 [flipped refswitch [expr {[lindex [dict get $near outline] 2] + $pair_gap}] $ref_y]]
-    set right [lindex [dict get $far outline] 2]
-    set cross [mid [dict get $near plate] y]
-    set out_y [mid [dict get $::pins(bootswitch) out] y]
-    set boot [place bootswitch [dict get $side boot] \
-                  [upright bootswitch [expr {$right + $lane}] [expr {$cross - $out_y}]]]
-    set edge [lindex [dict get $boot outline] 2]
-    set x [expr {$edge + $trunk_gap}]
-    foreach net $phases {
-        dict set line $net $x
-        set x [expr {$x + $trunk_pitch}]
-    }
-    set x [expr {$x - $trunk_pitch + $static_pitch}]
-    foreach net $statics {
-        dict set line $net $x
-        set outer $x
-        set x [expr {$x + $static_pitch}]
-    }
+# the phase bus left of the switches, the net that goes highest outermost.
+# no line runs beside its complement, and no line that idles high beside
+# one that rises on the same edge: at 1.3 um, s2p and s2e rising beside an
+# idle s2nb lifted it 0.16 V over vdd
+set bus_nets {s2n s2e s2p s1e s2nb s2pb}
+set shield_levels {}
+foreach {lower upper} {s2nb s1e s1e s2p s2p s2e s2e s2n} {
+    lappend shield_levels $upper [expr {([dict get $levels_up $lower] + [dict get $levels_up $upper]) / 2.0}]
+}
+set bus_x 5.4
+set bus_pitch 1.44
 
-    # island: met4 from the exit to a stacked via on the island bar
-    set island [dict get $wing island]
-    hwire metal4 $x0 [mid $island x] $yi $island_width
-    stack [mid $island x] $yi metal1 metal4
+# one row in the coordinates of side p. returns, in the cell's coordinates,
+# the x of each bus line, the far ends of the supply and reference lines and
+# where the sum wire leaves
+proc draw_row {side} {
+    global frame array level bus_nets bus_x bus_pitch switch_bottom reach half
+    global column0 column3 line_width phase_width
+    set names [dict get $side names]
 
-    # plate: the exit out to the near plate wire and up it, then across to
-    # the far plate wire and the bootswitch out
-    set near_x [mid [dict get $near plate] x]
-    set out_x [mid [dict get $boot out] x]
-    hwire metal3 $x0 $near_x $yp $plate_width
-    stack $near_x $yp metal2 metal3
-    vwire metal2 $near_x $yp $cross $plate_width
-    stack $near_x $cross metal2 metal3
-    hwire metal3 $near_x $out_x $cross $plate_width
-    stack [mid [dict get $far plate] x] $cross metal2 metal3
-    stack $out_x $cross metal1 metal3
+    # place: the near refswitch under the first unit, the far one under the
+    # last, the islandswitch between them
+    set near [place refswitch [dict get $names near] [turned refswitch 13.5 $switch_bottom]]
+    set far [place refswitch [dict get $names far] [turned refswitch 61.9 $switch_bottom]]
+    set island_y [expr {$switch_bottom - [lindex $::outline(islandswitch) 1]}]
+    set wing [place islandswitch [dict get $names wing] [upright islandswitch 40.0 $switch_bottom]]
 
-    # vss: a post in the lane joins the islandswitch and bootswitch rails and
-    # the straps of both refswitches
-    set post [expr {$right + 0.6}]
-    set wing_rail [dict get $wing vss]
-    set boot_rail [dict get $boot vss]
-    set strap [dict get $near vss]
-    rect metal1 [lindex $wing_rail 2] [lindex $wing_rail 1] [expr {$post + 0.2}] [lindex $wing_rail 3]
-    rect metal1 [expr {$post - 0.2}] [lindex $boot_rail 1] [lindex $boot_rail 0] [lindex $boot_rail 3]
-    rect metal1 [lindex $strap 0] [lindex $strap 1] [expr {$post + 0.2}] [lindex $strap 3]
-    rect metal1 [expr {$post - 0.2}] [lindex $wing_rail 1] [expr {$post + 0.2}] [lindex $strap 3]
-
-    # vdd: both straps out to a riser in the lane
-    set strap [dict get $near vdd]
-    set riser [expr {$right + 1.5}]
-    set vdd_y [mid $strap y]
-    rect metal1 [lindex $strap 0] [lindex $strap 1] $riser [lindex $strap 3]
-    stack $riser $vdd_y metal1 metal2
-
-    # enables: near on the lower track, far on the upper one
-    foreach {ref y net} [list $near [expr {$bottom - 1.5}] s2p $far [expr {$bottom - 0.7}] s2n] {
-        set pin [dict get $ref en]
-        set x [mid $pin x]
-        vwire metal1 $x [lindex $pin 3] $y 0.29
-        stack $x $y metal1 metal3
-        hwire metal3 $x [dict get $line $net] $y $track_width
-        dict lappend taps $net $y
+    # plates: via2 up into the contact strip of the unit above each plate wire
+    foreach {ref x} [list $near [expr {$column0 + $half + 0.4}] $far [expr {$column3 + $half + 0.4}]] {
+        stack $x [mid [dict get $ref plate] y] metal2 metal3
     }
 
-    # top channel: the references lowest, vdd between them and the enables.
-    # the far enable crosses the near reference once, at right angles. its
-    # met3 keeps 1.34 um from the bootstrap capacitor's capm (capm.11), which
-    # may reach the bootswitch's top edge
-    set y [expr {max([lindex [dict get $near outline] 3] + 0.9, [lindex [dict get $boot outline] 3] + 1.4)}]
-    foreach {ref port net} [list $far reference far $near reference near {} vdd vdd \
-                                $far enb s2nb $near enb s2pb] {
-        if {$port eq "vdd"} {
-            set x $riser
-            vwire metal2 $x $vdd_y $y $static_width
-            stack $x $y metal2 metal3
-        } elseif {$port eq "reference"} {
-            set pin [dict get $ref reference]
-            set x [mid $pin x]
-            vwire metal2 $x [mid $pin y] $y [expr {[lindex $pin 2] - [lindex $pin 0]}]
-            stack $x $y metal2 metal3
-        } else {
-            set pin [dict get $ref enb]
-            set x [mid $pin x]
-            vwire metal1 $x [lindex $pin 1] $y 0.29
-            stack $x $y metal1 metal3
-        }
-        hwire metal3 $x [dict get $line $net] $y $track_width
-        dict lappend taps $net $y
-        set y [expr {$y + 1.0}]
+    # bus: each line up from the channel to its height and across to its pin
+    set x $bus_x
+    foreach net $bus_nets {
+        dict set bus $net $x
+        set x [expr {$x + $bus_pitch}]
     }
-
-    # islandswitch gates: early on the lower track, transfer on the upper
-    set foot [lindex [dict get $wing outline] 1]
-    foreach {port y net} [list early [expr {$foot - 1.6}] s1e transfer [expr {$foot - 0.8}] s2e] {
+    set channel_y [dict get $side channel]
+    foreach {net ref port} [list s2p $near en s2nb $far enb s2n $far en] {
+        set pin [dict get $ref $port]
+        set px [mid $pin x]
+        set y [dict get $level $net]
+        vwire metal2 [dict get $bus $net] [dict get $channel_y $net] $y $phase_width
+        hwire metal2 [dict get $bus $net] $px $y $phase_width
+        stack $px $y metal1 metal2
+        vwire metal1 $px [mid $pin y] $y 0.29
+    }
+    foreach {net port} {s1e early s2e transfer} {
         set pin [dict get $wing $port]
-        set x [mid $pin x]
-        vwire metal1 $x [lindex $pin 3] $y 0.29
-        stack $x $y metal1 metal3
-        hwire metal3 $x [dict get $line $net] $y $track_width
-        dict lappend taps $net $y
+        set px [mid $pin x]
+        set y [dict get $level $net]
+        vwire metal2 [dict get $bus $net] [dict get $channel_y $net] $y $phase_width
+        hwire metal2 [dict get $bus $net] $px $y $phase_width
+        stack $px $y metal1 metal2
+        vwire metal1 $px [lindex $pin 1] $y 0.29
     }
-
-    # vcms: down from the common end, then out to the lane on met1 well below
-    # the gate tracks
-    set x [mid [dict get $wing common] x]
-    set y [expr {$foot - 9.0}]
-    stack $x $yi metal1 metal2
-    vwire metal2 $x $yi $y 0.32
-    stack $x $y metal1 metal2
-    hwire metal1 $x [dict get $line vcms] $y $track_width
-    stack [dict get $line vcms] $y metal1 metal2
-    dict set reach vcms $y
-
-    # bootswitch phases and vdd, lifted to met3 just past its edge
-    set stub [expr {$edge + 0.4}]
-    foreach {port net} {clk s1 clkb s1b vdd vdd} {
-        set pin [dict get $boot $port]
-        set y [mid $pin y]
-        set from [expr {$port eq "vdd" ? "metal1" : "metal2"}]
-        rect $from [lindex $pin 0] [lindex $pin 1] [expr {$stub + 0.15}] [lindex $pin 3]
-        stack $stub $y $from metal3
-        hwire metal3 $stub [dict get $line $net] $y $track_width
-        dict lappend taps $net $y
-    }
-
-    # on to the edge: input and sum on met3, vss along the islandswitch rail
-    set pin [dict get $boot in]
+    set pin [dict get $near enb]
     set y [mid $pin y]
-    rect metal2 [lindex $pin 0] [lindex $pin 1] [expr {$stub + 0.15}] [lindex $pin 3]
-    stack $stub $y metal2 metal3
-    dict set leave in [list $stub $y]
-    set x [mid [dict get $wing sum] x]
-    stack $x $yi metal1 metal3
-    dict set leave sum [list $x $yi]
-    dict set leave vss [list $post [lindex $wing_rail 1] [lindex $wing_rail 3]]
+    vwire metal2 [dict get $bus s2pb] [dict get $channel_y s2pb] $y $phase_width
+    stack [dict get $bus s2pb] $y metal1 metal2
+    hwire metal1 [dict get $bus s2pb] [lindex $pin 2] $y 0.29
 
-    return [dict create line $line taps $taps reach $reach leave $leave outer $outer]
+    # refswitch straps up to the supply lines
+    foreach ref [list $near $far] {
+        foreach net {vdd vss} {
+            set bar [dict get $ref $net]
+            set x [mid $bar x]
+            vwire metal1 $x [mid $bar y] [dict get $level $net] 0.23
+            stack $x [dict get $level $net] metal1 metal2
+        }
+    }
+
+    # vss shields between the phase lines, each from past the bus line above
+    # it to the side's own vss tie
+    foreach {upper y} $::shield_levels {
+        set y [expr {$switch_bottom + $y - 15.3}]
+        set x [expr {[dict get $bus $upper] + 0.6}]
+        hwire metal2 $x [dict get $side shield_end] $y $phase_width
+        stack [dict get $side shield_end] $y metal2 metal3
+    }
+
+    # vss shields between the bus lines, up to the row shield or the vss line
+    # that they meet
+    set lowest [lindex $bus_nets end]
+    foreach upper [lrange $bus_nets 0 end-1] lower [lrange $bus_nets 1 end] {
+        set x [expr {[dict get $bus $upper] + $bus_pitch / 2.0}]
+        if {$lower eq $lowest} {
+            set top [dict get $level vss]
+            hwire metal2 $x [expr {$column0 - 5.3}] $top $line_width
+        } else {
+            set top [expr {$switch_bottom + [dict get $::shield_levels $upper] - 15.3}]
+        }
+        vwire metal2 $x [lindex [dict values $channel_y] 0] $top $phase_width
+    }
+
+    # islandswitch rail out to the right and up to vss
+    set rail [dict get $wing vss]
+    set x [expr {[lindex $rail 2] + 1.0}]
+    rect metal1 [lindex $rail 2] [lindex $rail 1] [expr {$x + 0.15}] [lindex $rail 3]
+    vwire metal1 $x [mid $rail y] [dict get $level vss] 0.3
+    stack $x [dict get $level vss] metal1 metal2
+
+    # references: met2 jogs from their met1 lines up into the reference wires
+    foreach {ref net} [list $near [dict get $side near_ref] $far [dict get $side far_ref]] {
+        set wire [dict get $ref reference]
+        set x [expr {$ref eq $near ? [lindex $wire 2] - 4.5 : [lindex $wire 0] + 0.3}]
+        set y [dict get $level [expr {$ref eq $near ? "vrefp" : "vrefn"}]]
+        stack $x $y metal1 metal2
+        vwire metal2 $x $y [mid $wire y] $line_width
+        dict set ends $net [list $x $y]
+    }
+
+    # vcms: up beside the islandswitch and in to its common end
+    set pin [dict get $wing common]
+    set x [expr {[lindex $pin 0] - 1.1}]
+    set y [dict get $level vcms]
+    stack $x $y metal1 metal2
+    vwire metal2 $x $y [mid $pin y] $line_width
+    stack $x [mid $pin y] metal1 metal2
+    hwire metal1 $x [mid $pin x] [mid $pin y] 0.3
+    dict set ends vcms [list $x $y]
+
+    # island: down through the switch on met2 to the island bus
+    set pin [dict get $wing island]
+    set x [mid $pin x]
+    stack $x [mid $pin y] metal1 metal2
+    vwire metal2 $x [mid $pin y] [dict get $array low_island] $line_width
+    stack $x [dict get $array low_island] metal2 metal4
+
+    # sum: down through the switch, the array's lower edge and out
+    set pin [dict get $wing sum]
+    set x [mid $pin x]
+    stack $x [mid $pin y] metal1 metal2
+    vwire metal2 $x [mid $pin y] [dict get $side edge] $line_width
+    dict set ends sum [list $x [dict get $side edge]]
+
+    set result [dict create]
+    foreach net [dict keys $bus] {
+        dict set result bus $net [map_point $frame [dict get $bus $net] [dict get $channel_y $net]]
+    }
+    dict for {net point} $ends {
+        dict set result $net [map_point $frame {*}$point]
+    }
+    foreach net {vdd vss} {
+        dict set result $net [lindex [map_point $frame 0 [dict get $level $net]] 1]
+    }
+    return $result
 }
 
-# sides
-set sides {
-    p {island islandp plate platep sum sump in inp wing XWP near XRPP far XRPN boot XIP ref {near vrefp far vrefn}}
-    n {island islandn plate platen sum sumn in inn wing XWN near XRNN far XRNP boot XIN ref {near vrefn far vrefp}}
+# the channel heights of the phase lines, under the array for side p; side
+# n's are the same turned
+set channel_nets {s2pb s2nb s1e s2p s2e s2n}
+set channel_pitch 1.6
+set y [expr {$ay1 - 1.5}]
+foreach net $channel_nets {
+    dict set channel_p $net $y
+    set y [expr {$y - $channel_pitch}]
 }
-set turn [list -1 -1 [expr {2 * $cx}] [expr {2 * $cy}]]
-dict set frames p {1 1 0 0}
+set channel_bottom [expr {$y + $channel_pitch}]
+
+# edge heights: the ring under the channel, vdd's run over side n's channel
+# and the ring over that, the ports outside the ring
+set vdd_run [expr {2 * $cy - $channel_bottom + $channel_pitch}]
+set ring_bottom [expr {$channel_bottom - 1.0 - $ring_width}]
+set ring_top [expr {$vdd_run + 0.2 + 1.0 + $ring_width}]
+set edge_bottom [expr {$ring_bottom - 1.0}]
+set edge_top [expr {$ring_top + 1.0}]
+
+# right-hand lanes on met3 outside the array: the references, vcms, vdd and
+# vss, fed from the ports on the right edge
+set lane_x [expr {$ax2 + 1.2}]
+foreach net {vcms vrefp vrefn vdd vss} {
+    dict set lane $net $lane_x
+    set lane_x [expr {$lane_x + 1.0}]
+}
+set lane_right [expr {$lane_x - 1.0}]
+
+lassign [dict get $array strips left_1] strip_left strip_bottom strip_right
+set strip_capm [expr {$strip_right - [dict get $array margin]}]
+
+set sides [list \
+    p [dict create names {near XRPP far XRPN wing XWP} near_ref vrefp far_ref vrefn channel $channel_p \
+           edge [expr {$edge_bottom + 0.2}] shield_end [dict get $lane vss]] \
+    n [dict create names {near XRNN far XRNP wing XWN} near_ref vrefn far_ref vrefp channel $channel_p \
+           edge [expr {2 * $cy - $edge_top + 0.2}] shield_end [expr {2 * $cx - $strip_left - 0.5}]]]
+dict set frames p $identity
 dict set frames n $turn
 foreach {name side} $sides {
     set frame [dict get $frames $name]
-    dict set drawn $name [draw_side $side]
+    dict set drawn $name [draw_row $side]
 }
-set frame {1 1 0 0}
+set frame $identity
 
-# clock buffers in a row under the array, the phase bus over them
+# bootswitches left of the array, each capacitor centred on its row. the
+# cell is mirrored so that out faces the array; side n is side p mirrored
+# about the array's middle
+set boot_right [expr {$strip_left - 0.45}]
+lassign $outline(bootswitch) bx1 by1 bx2 by2
+set cap_middle 13.8
+set boot_p [mirrored bootswitch [expr {$boot_right - ($bx2 - $bx1)}] [expr {$row_p - $cap_middle + $by1}]]
+set boot_n [compose [list 1 0 0 -1 0 [expr {2 * $cy}]] $boot_p]
+set boots [dict create p [place bootswitch XIP $boot_p] n [place bootswitch XIN $boot_n]]
+
+# bootswitch outputs to their plates: side p along met1 under the lower
+# channel to the riser of the first plate link, side n to the end of its
+# plate bus
+set out [dict get $boots p out]
+set y [mid $out y]
+set x [expr {$column0 + 4.0}]
+hwire metal1 [mid $out x] $x $y 0.3
+stack $x $y metal1 metal2
+vwire metal2 $x $y [expr {$row_p - $half - 0.75}] $line_width
+stack $x [expr {$row_p - $half - 0.75}] metal2 metal3
+set out [dict get $boots n out]
+set y [mid $out y]
+set plate_y [dict get $array high_plate]
+set x [expr {$strip_right + 1.85}]
+vwire metal1 [expr {[lindex $out 2] - 0.25}] $y $plate_y 0.3
+hwire metal1 [expr {[lindex $out 2] - 0.25}] $x $plate_y 0.3
+stack $x $plate_y metal1 metal3
+
+# clock buffers in a column left of the trunks, turned so that their vdd
+# rails face the trunks
 set buffers {XK1 p1 s1 s1b XK1E p1e s1e {} XK2E p2e s2e {} XK2P p2dp s2p s2pb XK2N p2dn s2n s2nb}
-lassign $outline(clkbuf) bx1 by1 bx2 by2
-set buffer_gap 1.2
-set row_top [expr {$ay1 - 2.0}]
-set row_y [expr {$row_top - $by2}]
-set x [expr {$cx - (5 * ($bx2 - $bx1) + 4 * $buffer_gap) / 2.0}]
-set row_left $x
-foreach net $phases {
-    dict set bus $net [expr {$row_top - 1.2 - $bus_pitch * [lsearch $phases $net]}]
+set trunk_nets {s2n s2e s2p s1e s2nb s2pb s1 vdd s1b}
+set trunk_pitch 1.2
+set boot_left [lindex [dict get $boots p outline] 0]
+set x [expr {$boot_left - 1.6}]
+foreach net [lreverse $trunk_nets] {
+    dict set trunk $net $x
+    set x [expr {$x - $trunk_pitch}]
 }
+set column_right [expr {$x - 0.2}]
+lassign $outline(clkbuf) kx1 ky1 kx2 ky2
+set buffer_width [expr {$ky2 - $ky1}]
+set buffer_height [expr {$kx2 - $kx1}]
+set buffer_gap 1.2
+set column_left [expr {$column_right - $buffer_width}]
+set y [expr {$cy + (5 * $buffer_height + 4 * $buffer_gap) / 2.0 - $buffer_height}]
 foreach {name input out outb} $buffers {
-    set buffer [place clkbuf $name [upright clkbuf $x $row_y]]
+    set buffer [place clkbuf $name [turned clkbuf $column_left $y]]
     dict set inputs $input [dict get $buffer in]
     foreach {port net} [list out $out outb $outb] {
         if {$net ne ""} {
             set pin [dict get $buffer $port]
-            set px [mid $pin x]
-            stack $px [mid $pin y] metal1 metal2
-            vwire metal2 $px [mid $pin y] [dict get $bus $net] 0.32
-            stack $px [dict get $bus $net] metal2 metal3
+            set py [mid $pin y]
+            stack [mid $pin x] $py metal1 metal3
+            hwire metal3 [mid $pin x] [dict get $trunk $net] $py $phase_width
+            stack [dict get $trunk $net] $py metal2 metal3
+            dict lappend taps $net $py
         }
     }
-    set x [expr {$x + $bx2 - $bx1 + $buffer_gap}]
-}
-set vdd_rail [dict get $buffer vdd]
-set vss_rail [dict get $buffer vss]
-
-# the bus between the trunks, the top run between the lanes
-foreach net $phases {
-    set p_x [dict get $drawn p line $net]
-    set n_x [expr {2 * $cx - [dict get $drawn n line $net]}]
-    hwire metal3 $n_x $p_x [dict get $bus $net] $track_width
-}
-set y [expr {$ay2 + 1.5}]
-foreach net {vdd vrefp vrefn vcms} {
-    dict set run $net $y
-    set run_top $y
-    set y [expr {$y + 1.0}]
-}
-set p_outer [dict get $drawn p outer]
-dict for {net y} $run {
-    hwire metal3 [expr {2 * $cx - $p_outer}] $p_outer $y $track_width
+    lappend vdd_rails [dict get $buffer vdd]
+    lappend vss_rails [dict get $buffer vss]
+    set y [expr {$y - $buffer_height - $buffer_gap}]
 }
 
-# trunk and lane lines, each from its taps to the bus or the top run. the
-# vdd lane of side p also reaches down to the buffers' rail
-dict set drawn p reach vdd [mid $vdd_rail y]
-foreach {name side} $sides {
-    set frame [dict get $frames $name]
-    set back [inverse $frame]
-    set line [dict get $drawn $name line]
-    set reach [dict get $drawn $name reach]
-    foreach net [list {*}$phases {*}$statics] {
-        if {$net in $phases} {
-            set target [dict get $bus $net]
-        } else {
-            set target [dict get $run [expr {$net in {near far} ? [dict get $side ref $net] : $net}]]
-        }
-        set taps [expr {[dict exists $drawn $name taps $net] ? [dict get $drawn $name taps $net] : {}}]
-        set ends [list {*}$taps [lindex [map_point $back 0 $target] 1]]
-        set ys $ends
-        if {[dict exists $reach $net]} {
-            lappend ys [dict get $reach $net]
-        }
-        set width [expr {$net in $phases ? 0.3 : $static_width}]
-        vwire metal2 [dict get $line $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $width
-        foreach y $ends {
-            stack [dict get $line $net] $y metal2 metal3
-        }
+# buffer rails joined down the column
+foreach rails [list $vdd_rails $vss_rails] {
+    set x1 [lindex [lindex $rails 0] 0]
+    set x2 [lindex [lindex $rails 0] 2]
+    rect metal1 $x1 [lindex [lindex $rails end] 1] $x2 [lindex [lindex $rails 0] 3]
+}
+
+# s1 and s1b to both bootswitches, on met3 past the vdd trunk
+foreach {net port} {s1 clk s1b clkb} {
+    foreach side {p n} {
+        set pin [dict get $boots $side $port]
+        set py [mid $pin y]
+        set stub [expr {[lindex $pin 0] - 0.5}]
+        rect metal2 $stub [lindex $pin 1] [lindex $pin 2] [lindex $pin 3]
+        stack $stub $py metal2 metal3
+        hwire metal3 [dict get $trunk $net] $stub $py $phase_width
+        stack [dict get $trunk $net] $py metal2 metal3
+        dict lappend taps $net $py
     }
 }
-set frame {1 1 0 0}
 
-# buffer supplies: vdd over to the lane of side p, vss across to the ring
-set p_vdd [dict get $drawn p line vdd]
-rect metal1 $row_left [lindex $vdd_rail 1] [expr {$p_vdd + 0.2}] [lindex $vdd_rail 3]
-stack $p_vdd [mid $vdd_rail y] metal1 metal2
+# vdd: the trunk feeds both bootswitches and the buffer rails
+foreach side {p n} {
+    set pin [dict get $boots $side vdd]
+    set py [mid $pin y]
+    hwire metal1 [dict get $trunk vdd] [lindex $pin 2] $py 0.3
+    stack [dict get $trunk vdd] $py metal1 metal2
+    dict lappend taps vdd $py
+}
+set rail [lindex $vdd_rails 0]
+set py [expr {[lindex $rail 3] - 1.7}]
+stack [mid $rail x] $py metal1 metal3
+hwire metal3 [mid $rail x] [dict get $trunk vdd] $py $phase_width
+stack [dict get $trunk vdd] $py metal2 metal3
+dict lappend taps vdd $py
 
-# ring and edges, both sides of the ring mirrored about the array's centre
-set ring_x [expr {$p_outer + 1.2 + $ring_width}]
-set ring_bottom [expr {$row_y + $by1 - 1.2 - $ring_width}]
-set ring_top [expr {$run_top + 1.2 + $ring_width}]
-set edge_x [expr {$ring_x + 1.0}]
-set edge_bottom [expr {$ring_bottom - 1.0}]
-set edge_top [expr {$ring_top + 1.0}]
-rect metal1 [expr {2 * $cx - $ring_x}] [lindex $vss_rail 1] $ring_x [lindex $vss_rail 3]
+# channels: side p's under the array, side n's over it, each phase from its
+# trunk to its bus line
+foreach net $channel_nets {
+    set low [dict get $channel_p $net]
+    set high [expr {2 * $cy - $low}]
+    lassign [dict get $drawn p bus $net] px
+    lassign [dict get $drawn n bus $net] nx
+    hwire metal3 [dict get $trunk $net] $px $low $phase_width
+    hwire metal3 [dict get $trunk $net] $nx $high $phase_width
+    stack [dict get $trunk $net] $low metal2 metal3
+    stack [dict get $trunk $net] $high metal2 metal3
+    stack $px $low metal2 metal3
+    stack $nx $high metal2 metal3
+    dict lappend taps $net $low $high
+}
+
+# vdd over the top channel, from the trunk to the right-hand side
+dict lappend taps vdd $vdd_run
+stack [dict get $trunk vdd] $vdd_run metal2 metal3
+
+# trunks
+foreach net $trunk_nets {
+    set ys [dict get $taps $net]
+    vwire metal2 [dict get $trunk $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] \
+        [expr {$net eq "vdd" ? $line_width : $phase_width}]
+}
+
+# vss shields between the trunks and between the channel lines, tied to the
+# ring at the trunks' outer side
+set outer [expr {[dict get $trunk [lindex $trunk_nets 0]] - $trunk_pitch / 2.0}]
+set low_end [expr {$ring_bottom + 0.4}]
+set high_end [expr {$ring_top - 0.4}]
+set x $outer
+foreach net $trunk_nets {
+    vwire metal2 $x $low_end $high_end $phase_width
+    stack $x $low_end metal1 metal2
+    stack $x $high_end metal1 metal2
+    set x [expr {$x + $trunk_pitch}]
+}
+set p_end [expr {[tcl::mathfunc::max {*}[lmap net $channel_nets {lindex [dict get $drawn p bus $net] 0}]] + 0.8}]
+set n_end [expr {[tcl::mathfunc::max {*}[lmap net $channel_nets {lindex [dict get $drawn n bus $net] 0}]] + 0.8}]
+foreach net [lrange $channel_nets 0 end-1] {
+    set y [expr {[dict get $channel_p $net] - $channel_pitch / 2.0}]
+    hwire metal3 $outer $p_end $y $phase_width
+    hwire metal3 $outer $n_end [expr {2 * $cy - $y}] $phase_width
+    stack $outer $y metal2 metal3
+    stack $outer [expr {2 * $cy - $y}] metal2 metal3
+}
+
+# supply lines of side p's row out to the lanes; side n's row takes vss from
+# the left strip and vdd from a drop off the top run
+foreach {upper y} $shield_levels {
+    dict lappend lane_taps vss [expr {$switch_bottom + $y - 15.3}]
+}
+foreach net {vdd vss} {
+    set y [dict get $drawn p $net]
+    hwire metal2 [expr {$column0 - 5.3}] [dict get $lane $net] $y $line_width
+    stack [dict get $lane $net] $y metal2 metal3
+    dict lappend lane_taps $net $y
+}
+set y [dict get $drawn n vss]
+set x [expr {$strip_left + 0.5}]
+hwire metal2 $x [expr {2 * $cx - $column0 + 5.3}] $y $line_width
+stack $x $y metal2 metal3
+set y [dict get $drawn n vdd]
+set x [expr {$strip_right + 0.85}]
+hwire metal2 $x [expr {2 * $cx - $column0 + 5.3}] $y $line_width
+vwire metal2 $x $y $vdd_run $line_width
+stack $x $vdd_run metal2 metal3
+hwire metal3 [dict get $trunk vdd] [dict get $lane vdd] $vdd_run $line_width
+stack [dict get $lane vdd] $vdd_run metal2 metal3
+dict lappend lane_taps vdd $vdd_run
+
+# references and vcms: met1 lines from the lanes to each side's jog
+foreach side {p n} {
+    foreach net {vcms vrefp vrefn} {
+        lassign [dict get $drawn $side $net] x y
+        hwire metal1 $x [dict get $lane $net] $y 0.3
+        stack [dict get $lane $net] $y metal1 metal3
+        dict lappend lane_taps $net $y
+    }
+}
+dict for {net ys} $lane_taps {
+    vwire metal3 [dict get $lane $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $line_width
+}
+
+# ring
+set ring_left [expr {$column_left - 1.2 - $ring_width}]
+set ring_right [expr {$lane_right + 1.2 + $ring_width}]
+set edge_left [expr {$ring_left - 1.0}]
+set edge_right [expr {$ring_right + 1.0}]
 
 # a closed p+ tap ring, 0.8 um wide, with its contacts, li and met1 on every
 # side. the side contacts stop short of the corners, so the cut arrays of two
@@ -453,59 +609,64 @@ proc guard_ring {x1 y1 x2 y2} {
         }
     }
 }
-guard_ring [expr {2 * $cx - $ring_x}] $ring_bottom $ring_x $ring_top
+guard_ring $ring_left $ring_bottom $ring_right $ring_top
 
-# the array's dummies on vss: met4 down from its vss pad, then met1 to the
-# rail. the stack keeps 1.34 um of met3 clearance from the dummies' capm
-set vss_pad [dict get $array vss]
-set x [mid $vss_pad x]
-set y [expr {$ay1 - 1.8}]
-vwire metal4 $x [mid $vss_pad y] $y 0.5
-stack $x $y metal1 metal4
-vwire metal1 $x $y [mid $vss_rail y] 0.5
-
-# side wires to the edge, with vss shields either side of the sum wire
-foreach {name side} $sides {
-    set frame [dict get $frames $name]
-    lassign [dict get $drawn $name leave vss] x y1 y2
-    rect metal1 $x $y1 [expr {$ring_x - $ring_width / 2.0}] $y2
-    foreach kind {in sum} {
-        lassign [dict get $drawn $name leave $kind] x y
-        hwire metal3 $x [expr {$edge_x - 0.2}] $y 0.4
-        dict set stubs [dict get $side $kind] \
-            [map_rect $frame [list [expr {$edge_x - 0.5}] [expr {$y - 0.2}] $edge_x [expr {$y + 0.2}]]]
-    }
-    lassign [dict get $drawn $name leave sum] x y
-    set tie [expr {$ring_x - $ring_width / 2.0}]
-    foreach shield [list [expr {$y - 2.0}] [expr {$y + 2.0}]] {
-        hwire metal3 [expr {$x + 0.6}] $tie $shield $track_width
-        stack $tie $shield metal1 metal3
-    }
+# vss: the lane to the ring, the buffer rails to the ring, the bootswitch
+# rails and the array's strips down to the ring
+set x [dict get $lane vss]
+vwire metal3 $x [lindex [dict get $lane_taps vss] 0] [expr {$ring_bottom + 0.4}] $line_width
+stack $x [expr {$ring_bottom + 0.4}] metal1 metal3
+set rail [lindex $vss_rails end]
+rect metal1 $ring_left [lindex $rail 1] [lindex $rail 2] [expr {[lindex $rail 1] + 0.5}]
+foreach side {p n} {
+    set rail [dict get $boots $side vss]
+    set x [expr {[lindex $rail 0] + 0.4}]
+    vwire metal1 $x [mid $rail y] [expr {$side eq "p" ? $ring_bottom + 0.4 : $ring_top - 0.4}] 0.5
 }
-set frame {1 1 0 0}
+set x [expr {$strip_left + 0.4}]
+set y [mid [dict get $array strips lower_0] y]
+stack $x $y metal2 metal3
+vwire metal2 $x $y [expr {$ring_bottom + 0.4}] $line_width
+stack $x [expr {$ring_bottom + 0.4}] metal1 metal2
 
-# top ports off the run, bottom ports off the buffer inputs
-set x [expr {$cx - 4.5}]
-dict for {net y} $run {
-    stack $x $y metal2 metal3
-    vwire metal2 $x $y [expr {$edge_top - 0.2}] 0.4
-    dict set stubs $net [list [expr {$x - 0.2}] [expr {$edge_top - 0.5}] [expr {$x + 0.2}] $edge_top]
-    set x [expr {$x + 3.0}]
-}
+# ports: clocks on the left edge, inputs and sums on the bottom and top,
+# references, vcms and vdd on the right
 dict for {net pin} $inputs {
-    set x [mid $pin x]
-    stack $x [mid $pin y] metal1 metal2
-    vwire metal2 $x [mid $pin y] [expr {$edge_bottom + 0.2}] 0.4
-    dict set stubs $net [list [expr {$x - 0.2}] $edge_bottom [expr {$x + 0.2}] [expr {$edge_bottom + 0.5}]]
+    set y [expr {[lindex $pin 3] + 0.6}]
+    stack [mid $pin x] [mid $pin y] metal1 metal2
+    vwire metal2 [mid $pin x] [mid $pin y] $y 0.3
+    hwire metal2 [mid $pin x] [expr {$edge_left + 0.2}] $y 0.3
+    dict set stubs $net [list $edge_left [expr {$y - 0.15}] [expr {$edge_left + 0.5}] [expr {$y + 0.15}]]
 }
-set x [expr {2 * $cx - $ring_x + 2.0}]
+foreach {side net} {p inp n inn} {
+    set pin [dict get $boots $side in]
+    set x [mid $pin x]
+    set edge [expr {$side eq "p" ? $edge_bottom : $edge_top}]
+    vwire metal2 $x [mid $pin y] $edge 0.4
+    dict set stubs $net [list [expr {$x - 0.2}] [expr {$side eq "p" ? $edge : $edge - 0.5}] \
+                             [expr {$x + 0.2}] [expr {$side eq "p" ? $edge + 0.5 : $edge}]]
+}
+foreach {side net} {p sump n sumn} {
+    lassign [dict get $drawn $side sum] x y
+    set edge [expr {$side eq "p" ? $edge_bottom : $edge_top}]
+    dict set stubs $net [list [expr {$x - 0.2}] [expr {$side eq "p" ? $edge : $edge - 0.5}] \
+                             [expr {$x + 0.2}] [expr {$side eq "p" ? $edge + 0.5 : $edge}]]
+}
+foreach net {vrefp vrefn vcms vdd} {
+    set x [dict get $lane $net]
+    set y [expr {$cy + 2.0 * ([lsearch {vrefp vrefn vcms vdd} $net] - 1.5)}]
+    stack $x $y metal3 metal4
+    hwire metal4 $x $edge_right $y 0.4
+    dict set stubs $net [list [expr {$edge_right - 0.5}] [expr {$y - 0.2}] $edge_right [expr {$y + 0.2}]]
+}
+set x [expr {$ring_left + 2.0}]
 rect metal1 [expr {$x - 0.4}] $edge_bottom [expr {$x + 0.4}] [expr {$ring_bottom + 0.4}]
 dict set stubs vss [list [expr {$x - 0.4}] $edge_bottom [expr {$x + 0.4}] [expr {$edge_bottom + 0.5}]]
 
 # label
 set index 1
 foreach net {inp inn vrefp vrefn vcms sump sumn p1 p1e p2e p2dp p2dn vdd vss} {
-    set layer [expr {$net in {inp inn sump sumn} ? "metal3" : ($net eq "vss" ? "metal1" : "metal2")}]
+    set layer [expr {$net in {vrefp vrefn vcms vdd} ? "metal4" : ($net eq "vss" ? "metal1" : "metal2")}]
     port_label $net $index $layer [dict get $stubs $net]
     incr index
 }
