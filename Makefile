@@ -8,7 +8,7 @@ CELLS = nsampler $(SUBCELLS) sampler
 CONFIGS = nsampler subcells sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit cells views lef layout centroid guard-ring pictures datasheet datasheet-check parasitics signoff constants size example fft-long convergence loop loop-study loop-scatter test test-sizer check clean
+.PHONY: all kit cells views lef layout centroid guard-ring coupling pictures datasheet datasheet-check parasitics signoff constants size example fft-long convergence loop loop-study loop-scatter test test-sizer check clean
 
 all: signoff
 
@@ -66,6 +66,15 @@ guard-ring: build/gds/sampler.gds
 	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set; it names a Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/sampler.gds sampler > build/guard_ring.txt; \
 	  status=$$?; cat build/guard_ring.txt; exit $$status
+
+# the coupling from the phase lines and bootstrap nodes to the islands and
+# summing nodes of the extracted sampler, against another extraction (by
+# default that of fcd95b9, before the compaction)
+BEFORE ?= tests/cases/coupling/sampler.spice
+
+coupling: layout
+	signoff extract signoff/sampler.toml sampler
+	tclsh checks/coupling.tcl $(BEFORE) build/extracted/sampler.spice build/coupling.md
 
 # pictures of the layouts in doc/pictures, from the built GDS
 pictures: layout

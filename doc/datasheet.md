@@ -2,7 +2,7 @@
 
 # Sampler datasheet
 
-Made from the whole run `signoff run signoff/sampler.toml` in build/signoff/sampler (signoff 1.6c, verdict OPEN, ended 2026-12-25 11:25 UTC, tree 266c095-dirty), extracted netlist sha256 c49dff5f626b87e6.
+Made from the whole run `signoff run signoff/sampler.toml` in build/signoff/sampler (signoff 1.6c, verdict OPEN, ended 2026-12-25 16:08 UTC, tree fa8fc0c-dirty), extracted netlist sha256 9abf96cfcf0dd3a3.
 
 The sampler is the input branch pair of the first integrator of a second-order 1-bit delta-sigma modulator at 1.8 V, 5.0 MHz and OSR 64. Each side's sampling capacitor (4 MIM units, 1.967 pF nominal) tracks the input through a bootstrapped nfet while its island is held at vcms, and is sampled when the bottom-plate switch opens (p1e). In the transfer phase the capacitor's input plate is driven to vrefp or vrefn by the DAC decision, and its island gives up its charge to the integrator's summing node (p2e). The cell contains only the kit's 1.8 V nfets and pfets, one low-threshold nfet per bootstrap cell and MIM capacitors. The integrator, its OTA and the clock generator are not part of it.
 
@@ -64,28 +64,28 @@ Worst and best are taken over the corners, each with its corner, and typical is 
 
 | row | kind | limit | worst | typical | best | unit | status |
 |---|---|---|---|---|---|---|---|
-| SFDR, 1.6 Vpp differential input near 1 MHz | binding | at least 75 | 106.21 (ss_hot) | 109.79 | 116.43 (ff_cold) | dB | met |
-| SFDR stretch | stretch | at least 85 | 106.21 (ss_hot) | 109.79 | 116.43 (ff_cold) | dB | met (stretch) |
-| Input-dependent pedestal, deviation from the best-fit line over the input range | binding | at most 200 | 0.68969 (ff_cold) | 0.53568 | 0.45077 (ss_cold) | uV | met |
-| Settling error for a 1.6 V differential step within the track window | binding | at most 50 | 1.0959 (ff_hot) | 0.060276 | 0.028129 (tt_hot) | uV | met |
-| Hold droop over the hold window | binding | at most 50 | 0.23441 (tt_hot) | 0.046020 | 0.040889 (ff_cold) | uV | met |
-| Offset from mismatch, \|mean\| + 3 sigma | binding | at least −1, at most 1 | −0.035811 (tt_cold) | −0.033862 | −0.029769 (ss_hot) | mV | met |
-| Layout area (0.015 mm2), stretch | stretch | at most 15000 | 26124 (layout) | 26124 | 26124 | um2 | missed (stretch) |
-| Longest time a device spends outside the kit's operating range in one period | binding | at most 0 | 0.096317 (ss_cold) | not run | 0 (ff_hot) | ns | missed |
+| SFDR, 1.6 Vpp differential input near 1 MHz | binding | at least 75 | 105.98 (ss_hot) | 109.60 | 116.21 (ff_cold) | dB | met |
+| SFDR stretch | stretch | at least 85 | 105.98 (ss_hot) | 109.60 | 116.21 (ff_cold) | dB | met (stretch) |
+| Input-dependent pedestal, deviation from the best-fit line over the input range | binding | at most 200 | 0.098284 (ff_hot) | 0.065046 | 0.064229 (tt_hot) | uV | met |
+| Settling error for a 1.6 V differential step within the track window | binding | at most 50 | 0.085206 (tt_hot) | 0.0068930 | 0.0068930 (tt) | uV | met |
+| Hold droop over the hold window | binding | at most 50 | 0.064950 (ff_cold) | 0.0057442 | 0.0047869 (tt_hot) | uV | met |
+| Offset from mismatch, \|mean\| + 3 sigma | binding | at least −1, at most 1 | 0.031237 (tt_cold) | 0.028821 | 0.025253 (ss_hot) | mV | met |
+| Layout area (0.015 mm2), stretch | stretch | at most 15000 | 12169 (layout) | 12169 | 12169 | um2 | met (stretch) |
+| Longest time a device spends outside the kit's operating range in one period | binding | at most 0 | 0.095271 (ss_cold) | not run | 0 (ff_hot) | ns | missed |
 
-The area is the bounding box of the layout, 222.84 by 117.23 um.
+The area is the bounding box of the layout, 149.87 by 81.200 um.
 
 ## Output spectrum
 
 ![output spectrum at tt](pictures/datasheet_spectrum.svg)
 
-The differential output of the fft bench at tt: 256 samples with the input at bin 53 (1.035 MHz), rectangular window, in dB against the input tone. The DAC code is held, so bin 0 is left out. The SFDR is 109.79 dB, the second harmonic −136.76 dBc and the third −109.79 dBc.
+The differential output of the fft bench at tt: 256 samples with the input at bin 53 (1.035 MHz), rectangular window, in dB against the input tone. The DAC code is held, so bin 0 is left out. The SFDR is 109.60 dB, the second harmonic −135.52 dBc and the third −109.60 dBc.
 
 ## Offset
 
 ![offset histogram at tt](pictures/datasheet_offset.svg)
 
-The input-referred offset of 40 mismatch samples at tt has a mean of −2.79 uV and a standard deviation of 10.4 uV.
+The input-referred offset of 40 mismatch samples at tt has a mean of 0.165 uV and a standard deviation of 9.55 uV.
 
 ## Bootstrapped gate drive
 
@@ -95,10 +95,10 @@ The input switch's gate minus its input, 5 ns before the bottom-plate switch ope
 
 | corner | side | least | greatest |
 |---|---|---|---|
-| ss_cold | p | 1.672 V | 1.701 V |
-| ss_cold | n | 1.672 V | 1.701 V |
-| ff_hot | p | 1.573 V | 1.650 V |
-| ff_hot | n | 1.573 V | 1.650 V |
+| ss_cold | p | 1.672 V | 1.702 V |
+| ss_cold | n | 1.672 V | 1.702 V |
+| ff_hot | p | 1.574 V | 1.651 V |
+| ff_hot | n | 1.574 V | 1.651 V |
 
 ## Device stress
 
@@ -106,21 +106,21 @@ The stress bench runs the extracted cell at ss_cold, ff_cold, ff_hot with the in
 
 | corner | bias | kit's range | device | worst | time outside |
 |---|---|---|---|---|---|
-| ss_cold | gate to source or drain | within ±1.95 V | XK1/XN2 | 1.896 V | 0 ns |
-| ss_cold | drain to source | within ±1.95 V | XK2P/XN1 | 1.895 V | 0 ns |
-| ss_cold | bulk to source, nfet | −1.95 to +0.30 V | XIN/XG | −1.390 V | 0 ns |
-| ss_cold | bulk to source, pfet | −0.10 to +1.95 V | XIN/XPC | −0.1319 V | 0.0963 ns |
-| ff_cold | gate to source or drain | within ±1.95 V | XK1/XN2 | 1.897 V | 0 ns |
-| ff_cold | drain to source | within ±1.95 V | XK2P/XN1 | 1.895 V | 0 ns |
-| ff_cold | bulk to source, nfet | −1.95 to +0.30 V | XIN/XG | −1.534 V | 0 ns |
-| ff_cold | bulk to source, pfet | −0.10 to +1.95 V | XIP/XPC | −0.1002 V | 0.00128 ns |
-| ff_hot | gate to source or drain | within ±1.95 V | XK1/XN2 | 1.895 V | 0 ns |
-| ff_hot | drain to source | within ±1.95 V | XK2P/XN1 | 1.889 V | 0 ns |
-| ff_hot | bulk to source, nfet | −1.95 to +0.30 V | XIN/XG | −1.781 V | 0 ns |
-| ff_hot | bulk to source, pfet | −0.10 to +1.95 V | XK2P/XP1 | −0.08902 V | 0 ns |
+| ss_cold | gate to source or drain | within ±1.95 V | XIN/XPS | 1.897 V | 0 ns |
+| ss_cold | drain to source | within ±1.95 V | XK1/XN2 | 1.897 V | 0 ns |
+| ss_cold | bulk to source, nfet | −1.95 to +0.30 V | XIP/XG | −1.394 V | 0 ns |
+| ss_cold | bulk to source, pfet | −0.10 to +1.95 V | XIP/XPC | −0.1319 V | 0.0951 ns |
+| ff_cold | gate to source or drain | within ±1.95 V | XIN/XPS | 1.884 V | 0 ns |
+| ff_cold | drain to source | within ±1.95 V | XIP/XR | 1.871 V | 0 ns |
+| ff_cold | bulk to source, nfet | −1.95 to +0.30 V | XIN/XG | −1.536 V | 0 ns |
+| ff_cold | bulk to source, pfet | −0.10 to +1.95 V | XIN/XPC | −0.1002 V | 0.00154 ns |
+| ff_hot | gate to source or drain | within ±1.95 V | XIN/XPS | 1.866 V | 0 ns |
+| ff_hot | drain to source | within ±1.95 V | XIP/XR | 1.855 V | 0 ns |
+| ff_hot | bulk to source, nfet | −1.95 to +0.30 V | XIP/XG | −1.783 V | 0 ns |
+| ff_hot | bulk to source, pfet | −0.10 to +1.95 V | XIP/XPC | −0.07151 V | 0 ns |
 
-At ss_cold XIN/XPC (0.0963 ns), XIP/XPC (0.0960 ns) leave the range.
-At ff_cold XIP/XPC (0.00128 ns) leaves the range.
+At ss_cold XIN/XPC (0.0953 ns), XIP/XPC (0.0951 ns) leave the range.
+At ff_cold XIN/XPC (0.00154 ns) leaves the range.
 At ff_hot no device leaves the range.
 
 ## Sizes
@@ -134,7 +134,7 @@ The sizes are the sizer's record in design/sizes.tcl. Every length is 0.15 um un
 | bottom-plate switch (nfet, p1e) | W 4.45 um | 646.2 ohm at ss_hot |
 | summing switch (nfet, p2e) | W 4.45 um | 646.2 ohm at ss_hot |
 | reference switch (transmission gate) | nfet W 3.81 um, pfet W 14.94 um | 645.9 ohm at ss_cold |
-| bootstrap capacitor | 15.91 um square, 453.7 fF | |
+| bootstrap capacitor | 15.90 um square, 453.1 fF | |
 | clock buffer, first stage | nfet W 2.00 um, pfet W 5.00 um | |
 | clock buffer, last stage | nfet W 4.00 um, pfet W 10.0 um | |
 
@@ -155,7 +155,7 @@ The sizes are the sizer's record in design/sizes.tcl. Every length is 0.15 um un
 
 ![layout of the sampler](pictures/sampler.png)
 
-The cell is 222.84 by 117.23 um. Its pins are in views/sampler.lef and its symbol in views/sampler.sym.
+The cell is 149.87 by 81.200 um. Its pins are in views/sampler.lef and its symbol in views/sampler.sym.
 
 ## What the figures leave out
 

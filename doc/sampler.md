@@ -33,7 +33,7 @@ With p2dp asserted, side p is driven to vrefp and side n to vrefn. With p2dn ass
 | clkbuf | 5 | two inverters: the first makes the complement (outb), the second the buffered phase (out) |
 | bootswitch | 2 | the input switch and its bootstrap circuit |
 | refswitch | 4 | nfet and pfet in parallel between the plate and one reference |
-| caparray | 1 | the MIM units of both sides and the dummy units around them, whose plates are on vss |
+| caparray | 1 | the MIM units of both sides and the dummy strips around them, whose plates are on vss |
 | islandswitch | 2 | the bottom-plate switch to vcms (p1e) and the summing switch (p2e) of one island |
 
 Every phase input goes through its own clkbuf, so each switch gate sees a drawn driver. The buffer's second stage is the 4 um nfet that the sizer's bottom-plate turn-off time assumes.
@@ -45,7 +45,7 @@ The shares of the cell were set against the kit's operating range (see Device st
 | device | from, to | gate | width/length, um |
 |---|---|---|---|
 | XS, input switch | in, out | gate | 4.20/0.15 |
-| XC, bootstrap capacitor | top, bottom | | 15.91 square |
+| XC, bootstrap capacitor | top, bottom | | 15.90 square |
 | XB, bottom follower | bottom, in | gate | 2.10/0.15 |
 | XPC, precharge pfet | top, vdd | gate | 8.40/0.15 |
 | XPS, pass pfet | top, gate | pgate | 1.05/0.15 |
@@ -67,7 +67,7 @@ The widths other than the input switch's are shares of it, set in the sizer (siz
 | input switch | 4.20/0.15 um | input_min_width |
 | bottom-plate and summing switches | 4.45/0.15 um | settling at ss_hot, vcms 0.70 V |
 | reference gates | nfet 3.81/0.15 um, pfet 14.94/0.15 um | settling at ss_cold, vrefp |
-| bootstrap capacitor | 15.91 um square, 453.7 fF at ff_hot | 90 % of VDD on the gate at ff_hot, with the extracted boot-node wiring (doc/sizer.md) |
+| bootstrap capacitor | 15.90 um square, 453.1 fF at ff_hot | 90 % of VDD on the gate at ff_hot, with the extracted boot-node wiring (doc/sizer.md) |
 | clock buffer | nfet 2.00 and 4.00 um, pfet 5.00 and 10.00 um | the sizer's 4 um driver |
 | bottom-plate delay | 0.7 ns | turn-off at ff_hot and 0.5 ns of skew |
 
@@ -174,22 +174,24 @@ Each sub-cell is a Magic Tcl script under layout/ that reads design/sizes.tcl an
 | cell | in the sampler | devices | width × height, um | area, um² | wiring, fF |
 |---|---|---|---|---|---|
 | clkbuf | 5 | 2 nfets, 2 pfets | 8.40 × 20.37 | 171.11 | 17.56 |
-| bootswitch | 2 | 8 nfets, 4 pfets, 1 MIM | 20.32 × 22.56 | 458.32 | 68.36 |
+| bootswitch | 2 | 8 nfets, 4 pfets, 1 MIM | 20.30 × 22.56 | 457.89 | 68.33 |
 | refswitch | 4 | 1 nfet, 1 pfet | 4.25 × 24.32 | 103.36 | 16.77 |
 | islandswitch | 2 | 2 nfets | 6.40 × 7.31 | 46.78 | 4.74 |
-| caparray | 1 | 8 MIM units and 16 dummy units | 112.00 × 84.36 | 9448.32 | 369.24 |
+| caparray | 1 | 8 MIM units and 12 dummy strips | 84.74 × 54.40 | 4609.90 | 297.86 |
 
-Areas and wiring are the figures of `signoff run signoff/subcells.toml` on the working tree of the stress repair (refswitch, islandswitch and caparray as on 4f7c9a0), and the sub-cells add up to 11 728 um² before the top-level wiring and the guard ring. Pictures of each cell, made from the GDS by doc/pictures/layout_png.py (`make pictures`), are in doc/pictures/.
+Areas and wiring are the figures of `signoff run signoff/subcells.toml` on fa8fc0c (clkbuf as in the stress repair, refswitch and islandswitch as on 4f7c9a0), and the sub-cells add up to 6 853 um² before the top-level wiring and the guard ring. Pictures of each cell, made from the GDS by doc/pictures/layout_png.py (`make pictures`), are in doc/pictures/.
 
-In clkbuf the nfets sit in a row on the vss rail and the pfets in a row under the vdd rail, and the gates are joined across the gap between the rows. The bootswitch places its nfets in a row on the vss rail, the tall ones (switch, follower, guard) on the left, and the relay nfet last, its ring merged with the follow nfet's. The tall precharge pfet stands on the rail at the right end, the tie and pass pfets share its well in a row over the short nfets, and the lift pfet has a vdd well of its own at the row's left end. The capacitor lies over both rows left of the precharge pfet, and a stack on the precharge strap meets its top plate. Each device's ring follows its own length, so the 0.5 um discharge and ground nfets take wider columns. The script reads the low-threshold list of the sizes and draws the guard nfet as the kit's nfet_01v8_lvt. The extracted boot node carries 17.08 fF of wiring (design/parasitics.tcl), most of it the larger top well under the precharge pfet.
+In clkbuf the nfets sit in a row on the vss rail and the pfets in a row under the vdd rail, and the gates are joined across the gap between the rows. The bootswitch places its nfets in a row on the vss rail, the tall ones (switch, follower, guard) on the left, and the relay nfet last, its ring merged with the follow nfet's. The tall precharge pfet stands on the rail at the right end, the tie and pass pfets share its well in a row over the short nfets, and the lift pfet has a vdd well of its own at the row's left end. The capacitor lies over both rows left of the precharge pfet, and a stack on the precharge strap meets its top plate. Each device's ring follows its own length, so the 0.5 um discharge and ground nfets take wider columns. The script reads the low-threshold list of the sizes and draws the guard nfet as the kit's nfet_01v8_lvt. The extracted boot node carries 17.01 fF of wiring (design/parasitics.tcl), most of it the larger top well under the precharge pfet.
 
 ## Capacitor array
 
-The caparray holds the 4 units of each side as cap_mim_m3_1 units of 15.53 um in two rows of four, P N N P over N P P N, in a ring of 16 dummy units whose plates are both tied to vss. The 24 sites lie on a pitch of 18.63 um in x and 22.81 um in y. The upper two rows are mirrored left to right, so the array is point-symmetric about its centre and each side's wiring is the other's turned by 180°. Each unit's capm plate (the island) is wired on met4 and its met3 plate on met3, side by side in the channels between the rows and never stacked. Side p leaves on the right through the lower channel, side n on the left through the upper one. The script stops with an error for an odd unit count, which this pattern cannot place.
+The caparray holds the 4 units of each side as cap_mim_m3_1 units of 15.53 um in two rows of four, P N N P over N P P N, on a pitch of 18.63 um in x and 22.81 um in y. The upper row is mirrored left to right, so the array is point-symmetric about its centre and each side's wiring is the other's turned by 180°. Each unit's capm plate (the island) is wired on met4 and its met3 plate on met3, side by side in the channels between and beside the rows and never stacked. Side p's buses run in the channel under the lower row and side n's in the channel over the upper row, and both end inside the array at the ports.
+
+A ring of 12 dummy strips on vss closes round the units, one cap_mim_m3_1 strip 2 um wide along each outer unit edge. Each strip is as long as its edge, and the outer strips of the lower and upper rows are 1 um longer, so that the corner units have a dummy across each diagonal. Each strip's capm is tied to its met3 on met4, and the strips' met3 is joined across the gaps and round the corners into one ring, which carries the vss port. The strips keep the 1.34 um that Magic's rule capm.11 asks between a capm and unrelated met3, from the units' contact strips and from the island stacks that the sampler places on the buses. The cell is 84.74 × 54.40 um, 4609.90 um², against 9448.32 um² with the 16 full-size dummy units it had before. The script stops with an error for an odd unit count, which this pattern cannot place.
 
 ![caparray](pictures/caparray.png)
 
-checks/centroid.py, the project's own check of the array, reads the built GDS with KLayout (`make centroid`, run before `make signoff`). It finds each unit by its capm shape and its two nets by the connectivity of via3 over the capm to met4 and of met3 through via3 beside the capm or via2 to the port labels. It passes only if all units have one size, lie on one regular grid within one grid step (0.005 um), have the plates of one side (or both on vss for a dummy), are as many on each side, give centroids that agree within one grid step, and have a unit at each of the eight neighbouring sites of every active unit. On the built array it reports both centroids at (46.575, 34.215) um. Its 44 tests in tests/checks/centroid.test draw small arrays from the text fixtures in tests/cases/centroid/ with tests/checks/array_case.py: one that passes and one failing case for each defect, cases one grid step inside and just past each bound, and unreadable inputs, which exit 2. Two limits of the check are known. Labels are matched by name, so a separate piece of metal with the right label counts as that net, and a capm that is not a rectangle is measured by its bounding box.
+checks/centroid.py, the project's own check of the array, reads the built GDS with KLayout (`make centroid`, run before `make signoff`). It finds each unit by its capm shape and its two nets by the connectivity of via3 over the capm to met4 and of met3 through via3 beside the capm or via2 to the port labels. It passes only if all units have one size, lie on one regular grid within one grid step (0.005 um), have the plates of one side (or both on vss for a dummy), are as many on each side, give centroids that agree within one grid step, and have at each of the eight neighbouring sites of every active unit either a unit or a dummy strip. A strip is a capm with both plates on vss that is narrower than the units in one axis. It takes no grid site, and it stands in for a neighbour when its capm overlaps the window between the unit's capm and the neighbouring site's centre and, for an edge rather than a corner, spans the unit's whole edge. On the built array it reports 8 units, 12 strips and both centroids at (46.575, 34.215) um. Its 61 tests in tests/checks/centroid.test draw small arrays from the text fixtures in tests/cases/centroid/ with tests/checks/array_case.py: one that passes and one failing case for each defect, cases one grid step inside and just past each bound, and unreadable inputs, which exit 2. Of them, centroid-8.1 to 8.17 draw strips: a ring of strips that passes, the same ring with one edge's strip missing, strips one and two grid steps short of an edge and of a corner's window, a strip beyond the window, a strip with a plate off vss, a vss square narrow in both axes and a ring of strips and dummy units together. Two limits of the check are known. Labels are matched by name, so a separate piece of metal with the right label counts as that net, and a capm that is not a rectangle is measured by its bounding box.
 
 ## Sign-off of the sub-cells
 
@@ -197,45 +199,82 @@ signoff/subcells.toml lists the five sub-cells, each with its layout and cells/s
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| cs_error_pct | 1 % max | 4.607 | 4.083 | 5.240 |
+| cs_error_pct | 1 % max | 4.599 | 4.075 | 5.231 |
 | side_mismatch_pct | 0.1 % max | 0 | 0 | 0 |
-| cs_p_ff and cs_n_ff | | 2057.52 | 2310.37 | 1820.02 |
+| cs_p_ff and cs_n_ff | | 2057.36 | 2310.21 | 1819.85 |
 | reference_ff | | 1966.90 | 2219.75 | 1729.39 |
 
-At tt the sizer's Cs is 1967 fF, and the extracted array gives 2057.52 fF on each side. The difference is 90.62 fF at every corner, and it is all a parasitic capacitor between each island and its own plate in the pex netlist. Magic's extraction counts 84 aF/um² from the met4 over each capm plate to the met3 under it, but the capm plate lies between them and shields that path. One generator unit extracted alone gives 21.98 fF between its plates for that reason, and the four units give 87.93 fF of the 90.62 fF. The rest, 2.69 fF, is the island's met4 crossing its own plate. Less the per-unit count, the array gives 1969.59 fF against 1966.90 fF, 0.14 % over. The row stays open as a tool row of signoff/pending, and test array-4.1 makes that comparison on every run of the tests (it rebuilds the one-unit extraction with Magic and reads the array from `signoff extract`). Note that the extracted sampler of the next layout step will carry the same 90.62 fF on each side, so its gain Cs/Cf is 4.6 % high in every bench. The benches divide by the gain that they measure, so no row moves with it.
+The figures are from `signoff run signoff/subcells.toml` on fa8fc0c, the array with its ring of strips. With the ring of dummy units before it, cs_error_pct was 4.607, 4.083 and 5.240 %. At tt the sizer's Cs is 1967 fF, and the extracted array gives 2057.36 fF on each side. The difference is 90.46 fF at every corner (90.62 fF with the dummy units), and it is all a parasitic capacitor between each island and its own plate in the pex netlist. Magic's extraction counts 84 aF/um² from the met4 over each capm plate to the met3 under it, but the capm plate lies between them and shields that path. One generator unit extracted alone gives 21.98 fF between its plates for that reason, and the four units give 87.93 fF of the 90.46 fF. The rest, 2.53 fF, is the island's met4 crossing its own plate. Less the per-unit count, the array gives 1969.43 fF against 1966.90 fF, 0.13 % over. The row stays open as a tool row of signoff/pending, and test array-4.1 makes that comparison on every run of the tests (it rebuilds the one-unit extraction with Magic and reads the array from `signoff extract`). Note that the extracted sampler carries the same count on each side, so its gain Cs/Cf is 4.6 % high in every bench. The benches divide by the gain that they measure, so no row moves with it.
 
 The parasitics of each port in the pex netlist are given below, in fF. The two sides are equal, as the point symmetry makes them. The caparray has no substrate tap of its own, so its substrate is a separate node there, which the guard ring of the sampler will tie to vss.
 
 | port | substrate | vss (dummies) | other side's plate | other side's island | own island or plate |
 |---|---|---|---|---|---|
-| platep, platen | 22.12 | 4.65 | 8.30 | 1.62 | 90.62 |
-| islandp, islandn | 6.32 | 3.28 | 1.62 | 3.48 | 90.62 |
+| platep, platen | 21.08 | 3.36 | 8.30 | 1.62 | 90.46 |
+| islandp, islandn | 5.36 | 3.35 | 1.62 | 3.48 | 90.46 |
 
-A hand estimate of a plate to ground, from the met3 area and perimeter of its four units (1108 um² and 266 um) and Magic's coefficients of 12.37 aF/um² and 40.99 aF/um, is 24.6 fF, against 26.77 fF extracted to the substrate and the dummies together.
+With the dummy units the plate carried 22.12 fF to the substrate and 4.65 fF to vss, and the island 6.32 and 3.28 fF. A hand estimate of a plate to ground, from the met3 area and perimeter of its four units (1108 um² and 266 um) and Magic's coefficients of 12.37 aF/um² and 40.99 aF/um, is 24.6 fF, against 24.44 fF extracted to the substrate and the strips together.
 
 Tests array-1.1 to array-3.2 run the deck at tt on ideal capacitors given as a stand-in caparray, with loads and cross-couplings that the figures must not count. They find each side's Cs and the reference within 0.0001 fF of the hand values, the same error with either side the larger, 1.010 % and 0.119 % just past the rows' limits and 0.990 % and 0.091 % just inside, and a failed run for a missing caparray and for one without its vss port.
 
 ## Layout of the sampler
 
-layout/sampler.tcl reads the five sub-cells' GDS and pin files, places them as instances and writes build/gds/sampler.gds. The device cells of each sub-cell file are renamed after that sub-cell as it is read, because the generator names a device cell by its parameters and two files can carry cells of one name. Every position comes from the pin files and the cells' outlines, so the cell is redrawn from design/sizes.tcl with no edit.
+layout/sampler.tcl reads the five sub-cells' GDS and pin files and the array's frame file (build/gds/caparray.frame, which gives where its rows, channels and strips lie), places the sub-cells as instances and writes build/gds/sampler.gds. The device cells of each sub-cell file are renamed after that sub-cell as it is read, because the generator names a device cell by its parameters and two files can carry cells of one name. Every position comes from the pin files, the frame and the cells' outlines, so the cell is redrawn from design/sizes.tcl with no edit.
 
-The array sits in the middle. The switches of side p stand in a column at its right edge, by that side's exits, and side n is the same column turned by 180° about the array's centre. In each column the islandswitch sits at the island exit, about 4 um of 0.3 um met4 from it, the two refswitches stand above it and the bootswitch beside them. The five clock buffers sit in a row under the array, and the phases run from a bus over them up a met2 trunk outside each column. The references, vcms and vdd come round the top of the array to a lane outside each trunk. sump and sumn leave on met3 between vss shields, and each crosses its own side's clock trunk once at right angles. The inputs and summing nodes are on the left and right edges, the references and vcms on the top, and the clocks and vss on the bottom.
+The array sits in the middle in its ring of dummy strips. Side p's two refswitches, turned by 90°, lie end to end under the lower row of units with its islandswitch between them. Side n's are the same cells turned by 180° about the array's centre, under the upper row, as the array's own wiring is. Only li, met1 and met2 are drawn under the plates. The plates are driven in both phases, so they shield the islands from the switches and lines beneath. Each refswitch's plate wire meets its side's plate through a via2 in the contact strip of the unit above it, and each island rises on met2 from the islandswitch to a stack on its island bus in the channel beside the row. The two bootswitches stand left of the array with each capacitor centred on its row, side n's the mirror of side p's about the array's middle. The five clock buffers stand, turned by 90°, in a column left of the bootswitches.
 
-A 0.8 um ring of p+ tap with its contacts, li and met1 closes round the whole cell and carries the vss port. Each pfet sits in its own n-tap ring from the generator, tied to its well's net, inside its sub-cell. checks/guard_ring.py (`make guard-ring`, run before `make signoff`) reads the built GDS with KLayout and passes only if the outermost p+ tap is a closed ring of tap under p+ implant outside any n-well, with licon, li, mcon and met1, joined to a vss label, and if every MOS gate, capm and n-well of the cell lies inside it. On the built sampler it finds all 96 of them inside (52 gates, 26 capm, 18 n-wells). Its 51 tests in tests/checks/guard_ring.test draw small cells from the fixtures in tests/cases/guard_ring/ with tests/checks/ring_case.py: a cell that passes, a failing case for each defect (a gap, the ring on another net or on none, a gate, a capm or an n-well outside, an n+ or unimplanted ring), cases a grid step inside and past each edge, and unreadable inputs, which exit 2. The check matches the net by its label, so a short between vss and another net through the ring is left to LVS. A ring with an outside notch larger than its hole would be reported open, which fails safe.
+The phases run from the buffers on met3 to a band of met2 trunks between the column and the bootswitches, then along a channel on met3 under the array for side p and over it for side n, and then up or down a bus of met2 lines inside the array's pitch beside the first unit. There they turn into the row under the units, one height for each line. The references and vcms come from the right edge down lanes of met3 outside the array, then in on met1 lines along the lower edge of the lower row (the upper edge of the upper row for side n). vdd runs over side n's channel from the trunks to the lanes, with a drop into side n's row. Side p's row takes vss from the lanes and side n's from the strip ring. The inputs and summing nodes leave through the bottom edge (side p) and the top edge (side n), the clocks through the left and the references, vcms and vdd through the right.
 
-The cell is 222.84 × 117.23 um, 26 124 um², against the stretch row of 15 000 um², which it misses. The sub-cells take 11 728 um² of it. The phase lines stand 2.1 um apart in the trunks and 1.5 um in the bus, and no line runs beside one that switches on the same edge (order s1b, s2p, s1e, s2n, s1, s2pb, s2e, s2nb). At 0.9 and 0.8 um, with s1 beside s1b, the two carried 20 fF between them and the clock buffers' outputs overshot the rails by up to 0.18 V. The corner above side p's column and the one below side n's are mostly empty, because the array's exits sit low on side p and high on side n.
+No phase line runs beside another without a vss line between them in the rows, the channels and the trunk band, and the lines of the bus alternate with vss shields. In the first draw of this floorplan (attempt 1 under Area) the rows' lines stood 1.6 um apart without shields, with s2nb between s2p and s2e, and the channels and trunks put s2nb beside s1e and s2pb 1.2 um apart. s2nb carried 11.9 fF to s1e and 11.2 fF to s2pb, and the neighbours' rising edges lifted it, idle at vdd, 0.16 V over vdd through its buffer's first stage. That put XK2N outside the kit's range at all three stress corners.
 
-| net | wiring, fF |
-|---|---|
-| islandp, islandn | 108.41 (90.62 of it Magic's count under the units, see Sign-off of the sub-cells) |
-| platep, platen | 145.49 |
-| xip_top, xin_top | 18.76 |
-| xip_gate, xin_gate | 3.73 |
-| sump, sumn | 5.70, 5.54 |
+A 0.8 um ring of p+ tap with its contacts, li and met1 closes round the whole cell and carries the vss port. Each pfet sits in its own n-tap ring from the generator, tied to its well's net, inside its sub-cell. checks/guard_ring.py (`make guard-ring`, run before `make signoff`) reads the built GDS with KLayout and passes only if the outermost p+ tap is a closed ring of tap under p+ implant outside any n-well, with licon, li, mcon and met1, joined to a vss label, and if every MOS gate, capm and n-well of the cell lies inside it. On the built sampler it finds all 94 of them inside (54 gates, 22 capm, 18 n-wells). Its 51 tests in tests/checks/guard_ring.test draw small cells from the fixtures in tests/cases/guard_ring/ with tests/checks/ring_case.py: a cell that passes, a failing case for each defect (a gap, the ring on another net or on none, a gate, a capm or an n-well outside, an n+ or unimplanted ring), cases a grid step inside and past each edge, and unreadable inputs, which exit 2. The check matches the net by its label, so a short between vss and another net through the ring is left to LVS. A ring with an outside notch larger than its hole would be reported open, which fails safe.
 
-The figures are the sums of the capacitors on each net in the netlist of `signoff extract signoff/sampler.toml sampler` on the committed layout. The two sides are equal but for the summing nodes, whose trunk crossings differ (6 phase lines on side p, 2 on side n). The sizer takes the boot node's and the floating pairs' wiring from the same netlist (doc/sizer.md, Wiring from the layout), which moved the bootstrap capacitor from 10.14 to 10.92 um, and for the repaired cell from 14.45 to 15.91 um.
+The cell is 149.87 × 81.20 um, 12 169 um², against the stretch row of 15 000 um². The table gives the sums of the capacitors on each net in the netlist of `signoff extract signoff/sampler.toml sampler`, on the layout of the stress repair (fcd95b9) and on this one.
+
+| net | wiring before, fF | wiring after, fF |
+|---|---|---|
+| islandp, islandn | 108.41, 108.41 | 109.67, 109.56 |
+| platep, platen | 145.65, 145.65 | 205.82, 203.98 |
+| xip_top, xin_top | 36.45, 36.53 | 36.40, 36.41 |
+| xip_gate, xin_gate | 7.50, 7.50 | 7.52, 7.52 |
+| sump, sumn | 6.99, 6.80 | 5.18, 6.03 |
+
+Of each island's figure 90.46 fF is Magic's count under the units (see Sign-off of the sub-cells). The plates grew by 60 fF, because the switches, their lines and the phase bus now lie under them, which the plates' drivers see and the charge does not. The sizer takes the boot node's and the floating pairs' wiring from the same netlist (doc/sizer.md, Wiring from the layout). The boot node fell from 17.08 to 17.01 fF, which moved the bootstrap capacitor from 15.91 to 15.90 um (453.7 to 453.1 fF at ff_hot), and the floating pair rose from 57.75 to 113.78 fF, which lowers the floating step of the input switch's channel charge from 32.5 to 18.8 mV. No other size moved. The two sides' summing nodes differ, because sumn's wire crosses side n's phase channel on its way to the top edge, while side p's channel does not reach sump's wire.
 
 ![sampler](pictures/sampler.png)
+
+## Area
+
+The first full assembly was 222.84 × 117.23 um, 26 124 um². Its array was ringed by 16 full-size dummy units (9448 um² for the array alone), the switches stood in a column beside each side of it, the clock buffers sat in a row below it, and a bus of phase and supply lines ran round all of it. The compaction keeps the circuit and every row. The dummies became strips, the switches went under the units, the phase bus moved inside the array's pitch and the bootstrap capacitors joined the rows. Three attempts were drawn and judged. Each passed Magic's and KLayout's DRC and LVS (`signoff run signoff/sampler.toml --only drc,lvs`), and the centroid check passed on the array of all three (8 units, 12 strips, both centroids at (46.575, 34.215) um).
+
+| attempt | tree | area, um² | guard ring | sfdr_db | pedestal_uv | settling_uv | droop_uv | offset_mv | stress_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| before | fcd95b9 | 26 124 | pass, 96 of 96 | 106.21 ss_hot | 0.690 ff_cold | 1.096 ff_hot | 0.234 tt_hot | −0.0358 tt_cold | 0.096 ss_cold |
+| 1, strips, switches under the units, bus in the pitch, no shields | working tree of fcd95b9, not committed | 11 480 | pass, 94 of 94 | 106.07 ss_hot | 0.162 tt_cold | 0.989 ff_hot | 0.080 tt_cold | 0.0269 ss_cold | 0.251 ss_cold, 0.217 to 0.251 at all three |
+| 2, lines reordered | working tree of attempt 1, not committed | 11 511 | not run | not run | not run | not run | not run | not run | 0.095 ss_cold, 0.020 ff_cold, 0.018 ff_hot |
+| 3, vss shields between the lines | fa8fc0c | 12 169 | pass, 94 of 94 | 105.98 ss_hot | 0.0983 ff_hot | 0.0852 tt_hot | 0.0650 ff_cold | 0.0312 tt_cold | 0.095 ss_cold, 0.0015 ff_cold, 0 ff_hot |
+
+Attempts 1 and 3 are whole runs of `signoff run signoff/sampler.toml -j 8`. Attempt 2 was judged by `signoff sim signoff/sampler.toml stress` alone, because it only moved lines. Each figure is the row's worst over the seven corners (three for stress), with its corner. The offset column gives the worst of mean − 3 sigma and mean + 3 sigma. Attempt 1 met every binding row, but its phase lines overshot as told under Layout of the sampler. Reordering them so that no idle line stood beside one rising on the same edge brought ss_cold back to the precharge pfet's 0.095 ns, but s2nb still rose 0.10 V over vdd beside s2pb at the end of the transfer. Vss lines between all phase lines in attempt 3 restored the stress figures of the layout before, at 689 um² more than attempt 1.
+
+The area row is met by attempt 3, at 81 % of the stretch limit. The bootstrap devices and the clock buffers were left beside the array rather than under it. The bootstrap cell joins its devices to its capacitor's lower plate on met3, which cannot lie under a plate of the array, so the cell stands whole at the end of the rows. The units' undersides hold the switch row and the shielded lines, with no height left for a buffer, so the buffers stand next to the bootstrap cells, where s1 and s1b stay short. Moving the buffers under the array would save about 20 um of the cell's width, and is left for a later floorplan.
+
+### Coupling to the sampled nodes
+
+`make coupling` (`tclsh checks/coupling.tcl BEFORE AFTER`) sums the capacitance between each phase line and bootstrap node and each island and summing node in two extracted netlists, and marks a pair that grew by more than half. Before is the extraction of fcd95b9 (tests/cases/coupling/sampler.spice), after that of fa8fc0c. Its 21 tests in tests/checks/coupling.test hold hand sums of small netlists, a pair at exactly 1.5 times and one just past it, the largest change picked with unequal changes in both orders, and a missing, empty or garbled netlist and a net missing from both, which must fail. Test coupling-5.2 holds the total on sump in the extraction of fcd95b9 against a sum of its seven capacitors worked out by hand. No bootstrap node and no phase port couples to an island or summing node in either.
+
+| aggressor | islandp before, after | islandn before, after | sump before, after | sumn before, after |
+|---|---|---|---|---|
+| s1 | 0, 0 | 0, 0 | 0.072, 0 | 0, 0 |
+| s1b | 0, 0 | 0, 0 | 0.074, 0 | 0, 0 |
+| s1e | 0.091, 0.108 | 0.091, 0.108 | 0, 0 | 0.078, 0.061 |
+| s2e | 0.074, 0.085 | 0.074, 0.085 | 0.087, 0.072 | 0.163, 0.133 |
+| s2p | 0.022, 0.029 | 0.022, 0.029 | 0.093, 0 | 0.019, 0.061 |
+| s2pb | 0, 0.036 | 0, 0.035 | 0.074, 0 | 0, 0.069 |
+| s2n | 0, 0.063 | 0, 0.063 | 0.074, 0 | 0, 0.069 |
+| s2nb | 0, 0.020 | 0, 0.021 | 0.069, 0 | 0, 0.062 |
+| total | 0.186, 0.341 | 0.186, 0.341 | 0.542, 0.072 | 0.260, 0.455 |
+
+Figures are in fF. The largest change of a single pair is s2p to sump, which fell by 0.093 fF. Ten pairs grew by more than half. s2pb, s2n and s2nb now reach each island, at 0.020 to 0.063 fF, the same on both sides within 0.001 fF, so they move the two islands together. Their step of 1.8 V over a side's 2.06 pF is at most 55 uV, common to both sides. The offset row shows whether it matters. Its worst |mean| + 3 sigma is 0.031 mV, against 0.036 mV before and a limit of 1 mV. s2p, s2pb, s2n and s2nb now reach sumn where its wire crosses side n's phase channel, at 0.061 to 0.069 fF, while sump lost every pair but s2e. That charge goes into the integrator with the decision, so it would read as a DAC term of the decision, which the pedestal fit takes out with its code regressor, or else as pedestal. The pedestal row, 0.098 uV worst against 200 uV, shows that it does not matter.
 
 ## Results after extraction
 
@@ -277,6 +316,32 @@ The repaired bootstrap cell, the stronger clock buffers and the spaced phase lin
 
 Every binding row is still met at every corner. The settling and droop figures fell, and the cause was not traced.
 
+### After the compaction
+
+The figures below are from `signoff run signoff/sampler.toml -j 8` on fa8fc0c, the compacted layout, which took 481 s of wall time and 31.8 CPU minutes on eight cores. The offset columns give mean − 3 sigma and mean + 3 sigma of the 40 mismatch samples of each corner.
+
+| corner | sfdr_db | pedestal_uv | settling_uv | droop_uv | offset, mean − 3 sigma, mV | offset, mean + 3 sigma, mV |
+|---|---|---|---|---|---|---|
+| tt | 109.60 | 0.065 | 0.007 | 0.006 | −0.0285 | 0.0288 |
+| tt_cold | 111.73 | 0.084 | 0.016 | 0.027 | −0.0307 | 0.0312 |
+| tt_hot | 109.05 | 0.064 | 0.085 | 0.005 | −0.0257 | 0.0258 |
+| ss_cold | 109.16 | 0.075 | 0.009 | 0.010 | −0.0303 | 0.0307 |
+| ss_hot | 105.98 | 0.082 | 0.020 | 0.026 | −0.0253 | 0.0253 |
+| ff_cold | 116.21 | 0.087 | 0.074 | 0.065 | −0.0276 | 0.0283 |
+| ff_hot | 110.85 | 0.098 | 0.051 | 0.021 | −0.0285 | 0.0284 |
+
+| row | limit | worst before | worst after |
+|---|---|---|---|
+| sfdr_db | 75 dB min | 106.21 dB, ss_hot | 105.98 dB, ss_hot |
+| pedestal_uv | 200 uV max | 0.690 uV, ff_cold | 0.098 uV, ff_hot |
+| settling_uv | 50 uV max | 1.096 uV, ff_hot | 0.085 uV, tt_hot |
+| droop_uv | 50 uV max | 0.234 uV, tt_hot | 0.065 uV, ff_cold |
+| offset_mv | ±1 mV | −0.0358 mV, tt_cold | 0.0312 mV, tt_cold |
+| area_um2 (stretch) | 15000 um² max | 26 124 um², missed | 12 169 um², met |
+| stress_ns | 0 ns max | 0.096 ns, ss_cold | 0.095 ns, ss_cold |
+
+Every binding row is met at every corner, and so are the SFDR and area stretch rows. The SFDR moved by 0.2 dB or less at every corner. The pedestal, settling and droop figures fell by a factor of 3 to 13. Figures of this size are the simulator's error rather than the circuit's, because the convergence pair moved them by 0.1 to 1 uV at tt and ss_cold (doc/budget.md), so the fall says nothing of the layout. The offset's mean at tt moved from −2.8 to 0.2 uV, and its cause was not traced. Every figure stays two to three orders of magnitude under its limit.
+
 ## Circuit faults
 
 Each fault is a [[fault]] entry of signoff/sampler.toml with a patch in tests/faults/ that says it is a deliberate test bug. The two on design/sizes.tcl are followed by `make cells layout`, so the row judges the extracted netlist of the redrawn cell. Both redrawn layouts are clean in DRC and LVS (`signoff run --only drc,lvs` on a patched copy with the bootswitch and sampler cells), which the faults check itself does not run. A first draw of the narrow input switch shorted its gate to the input, and the first small capacitor left its lower plate open, which caught both faults for the wrong reason. The bootswitch script now keeps the input bar under a narrow switch's gate contact and joins a small capacitor's plate to its riser.
@@ -289,8 +354,11 @@ Each fault is a [[fault]] entry of signoff/sampler.toml with a patch in tests/fa
 | after the stress repair: early and late phases swapped | pedestal_uv, 200 uV max | 5.14, 10.02, 16.24, 12.11, 5.93, 5.60, 58.21 uV | not caught |
 | after the stress repair: bootstrap capacitor a tenth (4.93 um) | sfdr_db, 75 dB min | 57.36, 52.33, 59.54, 56.51, 62.99, 47.13, 49.23 dB | caught at every corner |
 | after the stress repair: input switch a tenth (0.42 um) | settling_uv, 50 uV max | 3.35, 0.25, 40.63, 23.72, 1060.86, 0.20, 0.45 uV | caught at ss_hot |
+| compacted: early and late phases swapped | pedestal_uv, 200 uV max | 14.53, 7.79, 24.49, 10.89, 7.45, 4.46, 51.45 uV | not caught |
+| compacted: bootstrap capacitor a tenth (4.93 um) | sfdr_db, 75 dB min | 57.47, 52.47, 59.63, 56.52, 62.99, 47.49, 49.46 dB | caught at every corner |
+| compacted: input switch a tenth (0.42 um) | settling_uv, 50 uV max | 4.48, 0.35, 51.18, 29.16, 1229.36, 0.016, 0.83 uV | caught at tt_hot and ss_hot |
 
-The first three lines are from the run on 3a61559 and the last three from the run of the stress repair named under Results after extraction.
+The first three lines are from the run on 3a61559, the next three from the run of the stress repair named under Results after extraction, and the last three from the run on fa8fc0c named under After the compaction. Each patched copy of fa8fc0c, built with `make cells layout`, passed `signoff run signoff/sampler.toml --only drc,lvs` before the faults check judged it. The input-width fault now also fails at tt_hot, by 1.2 uV.
 
 The phase swap moves the pedestal from under 1 uV to 3.3 to 9.2 uV, and after the stress repair to 5.1 to 58.2 uV, far under its limit, as review finding DR8 expects. Once the input switch opens before the bottom-plate switch, its channel charge reaches the island, but the bootstrapped gate drive keeps that charge nearly linear in the input, so it leaves the fitted line almost unchanged. The fault keeps its entry and the design is left as it is. It stands as sampler:faults:phase_swap in signoff/pending with these figures, so the release stays held. The input-width fault is caught only at ss_hot, as the planning runs put it, and came within 0.3 uV of the limit at tt_hot (40.6 uV after the repair). By the sizer's charge-sharing rule with the extracted node (23.8 fF at ff_hot), a tenth of the bootstrap capacitor keeps about 0.47 of VDD across the gate, so the switch nearly opens at the top of the range, and the SFDR falls to 16 to 39 dB. The gate drive itself was not printed in that run.
 
@@ -375,20 +443,22 @@ Only the precharge pfet leaves the range. At the start of p1 at ss_cold, top dip
 
 The symbol has the inputs, references and vcms on the left, sump and sumn on the right, the five phases along the bottom and vdd and vss on top. Each pin is numbered in the .subckt's order, so xschem writes an instance as `x1 inp inn … vdd vss sampler`. xschem treats the symbol as a primitive and writes no .subckt for it, so a schematic that places it must include cells/sampler.spice. The tests netlist the hand-written fixture tests/cases/views/sampler_top.sch with xschem in batch and require the instance's nets in port order, and a copy of the symbol with the pins of inp and inn exchanged must be reported. They need xschem on PATH, which .ci/run checks.
 
-The LEF has one PIN for each port on the metal of its label, and one obstruction per layer over the rest of the 222.84 × 117.23 um cell. layout/lef.tcl sets the directions: the inputs, references, vcms and phases are inputs, sump and sumn inout, vdd power and vss ground. Signoff's lef check does not read directions, so a wrong one is caught by the rebuilt check and by test lef-1.1, which holds the pins and directions against `.subckt sampler`. Planted copies with a pin moved, a pin left out, two pins exchanged and a smaller size each failed the lef and rebuilt checks, and one with inp as an output failed the rebuilt check alone (runs of a private configuration on the working tree, not kept).
+The LEF has one PIN for each port on the metal of its label, and one obstruction per layer over the rest of the 149.87 × 81.20 um cell. layout/lef.tcl sets the directions: the inputs, references, vcms and phases are inputs, sump and sumn inout, vdd power and vss ground. Signoff's lef check does not read directions, so a wrong one is caught by the rebuilt check and by test lef-1.1, which holds the pins and directions against `.subckt sampler`. Planted copies with a pin moved, a pin left out, two pins exchanged and a smaller size each failed the lef and rebuilt checks, and one with inp as an output failed the rebuilt check alone (runs of a private configuration on the working tree, not kept).
 
-The Verilog-A model is for loop studies of the modulator. `tclsh views/model.tcl [RUN [OUT]]` types it out from the run folder of `signoff run signoff/sampler.toml` (build/signoff/sampler) and design/sizes.tcl, and refuses a run judged on the schematic, a partial run, a run with a row or corner missing, and one whose recorded inputs (the GDS and cells/sampler.spice among them) have changed since. `make views` does not renew it: after a netlist or layout change, a whole sign-off run and the generator do. Every switch is a conductance that follows its phase through a tanh step 50 mV wide about vdd/2, and 1 pS when open. The input switches' on-resistance is 219.06 + 27.26 x − 4.40 x² ohm, x the input less 0.9 V, fitted within 0.015 ohm to the extracted bootstrapped switch at tt. The generator measures it on the run's netlist with ±50 uA into the plate in the fourth and fifth p1, and it rises from 207.4 ohm at 0.5 V to 229.3 ohm at 1.3 V. The bottom-plate, summing and reference switches take the sizer's on-resistances at their worst corners. Each side's Cs is 2057.54 fF, the four MIM units at tt and the 90.64 fF that Magic counts between island and plate, both read from the extracted netlist. The rest of the wiring on the plates, islands and summing nodes is taken to vss. The offset row's mean at tt, −2.79 uV (halfway between mean − 3 sigma and mean + 3 sigma), is a differential source in series with the inputs. The model leaves out the switches' channel charge and clock feedthrough, noise, the bootstrap's drive and its sag (the gate drive at tt is folded into the fitted resistance), leakage, the clock buffers' delay, junction capacitance and every corner but tt.
+The Verilog-A model is for loop studies of the modulator. `tclsh views/model.tcl [RUN [OUT]]` types it out from the run folder of `signoff run signoff/sampler.toml` (build/signoff/sampler) and design/sizes.tcl, and refuses a run judged on the schematic, a partial run, a run with a row or corner missing, and one whose recorded inputs (the GDS and cells/sampler.spice among them) have changed since. `make views` does not renew it: after a netlist or layout change, a whole sign-off run and the generator do. Every switch is a conductance that follows its phase through a tanh step 50 mV wide about vdd/2, and 1 pS when open. The input switches' on-resistance is 219.05 + 27.32 x − 4.39 x² ohm, x the input less 0.9 V, fitted within 0.013 ohm to the extracted bootstrapped switch at tt. The generator measures it on the run's netlist with ±50 uA into the plate in the fourth and fifth p1, and it rises from 207.4 ohm at 0.5 V to 229.3 ohm at 1.3 V. The bottom-plate, summing and reference switches take the sizer's on-resistances at their worst corners. Side p's Cs is 2057.60 fF and side n's 2057.53 fF, the four MIM units at tt and what Magic counts between island and plate, both read from the extracted netlist. The rest of the wiring on the plates, islands and summing nodes is taken to vss. The offset row's mean at tt, 0.16 uV (halfway between mean − 3 sigma and mean + 3 sigma), is a differential source in series with the inputs. The model leaves out the switches' channel charge and clock feedthrough, noise, the bootstrap's drive and its sag (the gate drive at tt is folded into the fitted resistance), leakage, the clock buffers' delay, junction capacitance and every corner but tt.
 
 Test model-2.1 runs the fft bench at tt with the model in place of the extracted cell. The model needs reltol 1e-7, because at the bench's 1e-4 its own integration error reads as a third harmonic near −80 dBc. The extracted cell's third harmonic moved by 0.03 dB and 0.7° from 1e-4 to 1e-5.
 
 | figure | extracted cell | model | bound |
 |---|---|---|---|
-| gain at 1.035 MHz (256 points, bin 53) | 1.04514 | 1.04594 | 0.5 % |
-| HD3 at 1.035 MHz | −109.79 dBc, 90.7° | −112.62 dBc, 88.1° | 5 dB, 20° |
-| gain at 9.77 kHz (512 points, bin 1) | 1.04518 | 1.04601 | 0.5 % |
-| HD3 at 9.77 kHz | −147.65 dBc, 37.6° | −140.87 dBc, 77.5° | model under −130 dBc |
+| gain at 1.035 MHz (256 points, bin 53) | 1.04448 | 1.04595 | 0.5 % |
+| HD3 at 1.035 MHz | −109.60 dBc, 91.2° | −112.07 dBc, 88.3° | 5 dB, 20° |
+| gain at 9.77 kHz (512 points, bin 1) | 1.04452 | 1.04602 | 0.5 % |
+| HD3 at 9.77 kHz | −152.84 dBc, 111.5° | −149.09 dBc, 141.2° | model under −130 dBc |
 
-The 1.035 MHz run is the sign-off's fft bench. Cs/Cf is 2057.54/1967 = 1.0460, which the model meets within 0.01 % and the extracted cell 0.08 % under it. In the band, scaling from 1 MHz puts the third harmonic near −153 dBc, so both figures there are the simulators' error and only the ceiling is held. The modulator's own tone, bin 7 of 4096 at 8.55 kHz, gave a gain of 1.04518 and −149.04 dBc at 28.7° on the extracted cell and 1.04601 and −142.58 dBc at 87.4° on the model, but took the extracted cell 27.9 minutes on one core, so the test takes the 512-point record (2.7 minutes). Copies of the model with Cs twice too large, with a constant input conductance and with p1 exchanged with p2e break, in turn, the gain at both tones, the magnitude and phase of the 1 MHz harmonic, and every bound (tests model-3.1 to 3.3). In one run of the test file, on one core of a shared machine, the extracted cell took 80.0 s for the 256-point record at reltol 1e-4 and the model 7.2 s at 1e-7, so the model runs 11 times faster at the comparison's settings. At the bench's reltol it took 1.5 s, 54 times faster. The whole file took 5.2 minutes, most of it the two extracted runs. Tests model-1.1 to 1.9 give the generator a whole run and refused ones built in the test's folder, and model-1.10 holds the netlist hash written in the committed model against a fresh `signoff extract`, so a model left behind by a layout change fails. Test model-1.11 types the model out again from the sign-off run that `make check` has just made and requires the committed file unchanged, to the last printed digit. `.ci/run` compiles the model with openvaf before the run.
+The figures are from `tclsh tests/views/model.test` on the compacted layout of fa8fc0c and the model typed out from its sign-off run. Before the compaction the extracted cell gave 1.04514 and −109.79 dBc at 90.7° at 1.035 MHz, and the model 1.04594 and −112.62 dBc at 88.1°.
+
+The 1.035 MHz run is the sign-off's fft bench. Cs/Cf is 2057.60/1967 = 1.0461, which the model meets within 0.02 % and the extracted cell 0.15 % under it (0.08 % before the compaction). In the band, scaling from 1 MHz puts the third harmonic near −153 dBc, so both figures there are the simulators' error and only the ceiling is held. The modulator's own tone, bin 7 of 4096 at 8.55 kHz, gave a gain of 1.04518 and −149.04 dBc at 28.7° on the extracted cell and 1.04601 and −142.58 dBc at 87.4° on the model, but took the extracted cell 27.9 minutes on one core, so the test takes the 512-point record (2.7 minutes). Copies of the model with Cs twice too large, with a constant input conductance and with p1 exchanged with p2e break, in turn, the gain at both tones, the magnitude and phase of the 1 MHz harmonic, and every bound (tests model-3.1 to 3.3). In one run of the test file before the compaction, on one core of a shared machine, the extracted cell took 80.0 s for the 256-point record at reltol 1e-4 and the model 7.2 s at 1e-7, so the model runs 11 times faster at the comparison's settings. On fa8fc0c they took 84.3 s and 4.8 s. At the bench's reltol it took 1.5 s, 54 times faster. The whole file took 5.2 minutes, most of it the two extracted runs. Tests model-1.1 to 1.9 give the generator a whole run and refused ones built in the test's folder, and model-1.10 holds the netlist hash written in the committed model against a fresh `signoff extract`, so a model left behind by a layout change fails. Test model-1.11 types the model out again from the sign-off run that `make check` has just made and requires the committed file unchanged, to the last printed digit. `.ci/run` compiles the model with openvaf before the run.
 
 The datasheet is typed out by `make datasheet` from the run folder of `signoff run signoff/sampler.toml`. views/run.tcl, which the model's generator shares, reads the run and refuses the same runs as for the model, and also a garbled value or a missing file. The generator takes each row's limit from the specification, its figures per corner from spec/values.csv and its status from spec/table.md, and stops if its own worst figure differs from signoff's. It reads the fft record at tt for the spectrum, the 40 offset samples at tt for the histogram (their mean and 3 sigma must give the run's offset figures), the pedestal bench's drive records for the gate drive, and the stress records, whose post script must give the run's stress figures. The pictures are SVG from views/plot.tcl and the layout PNG from doc/pictures/layout_png.py. `make check` types the page out again from its own run into build/datasheet and checks/datasheet.tcl holds it against doc/datasheet.md. Every figure must agree within one unit of its last printed digit and every whole number and word exactly, apart from the line that names the run. A mismatch asks for `make datasheet`. The pictures are typed out again but not compared, because the spectrum's floor near −150 dB differs from machine to machine.
 

@@ -72,10 +72,10 @@ Note that the precharge pfet is on during the first part of p1, so the gate driv
 
 | wiring | allowance | extracted | effect |
 |---|---|---|---|
-| boot node | 5 fF | 17.08 fF (xin) | bootstrap capacitor 14.45 to 15.91 um square, 453.7 fF at ff_hot |
-| floating pair | none | 57.75 fF (side p) | floating-node step 0.131 to 0.033 V at ff_hot, input 0.5 V |
+| boot node | 5 fF | 17.01 fF (xin) | bootstrap capacitor 14.45 to 15.90 um square, 453.1 fF at ff_hot |
+| floating pair | none | 113.78 fF (side n) | floating-node step 0.131 to 0.019 V at ff_hot, input 0.5 V |
 
-The extracted figures are from `make parasitics` on the layout drawn from the committed sizes. For the bootstrap cell of the stress repair, the first round gave 16.90 fF and 15.89 um and the second 17.11 fF and 15.92 um. Moving the top channel of the sampler clear of the larger capacitor then gave 17.08 fF and 15.91 um, and two more rounds gave the same. Most of the rise from the earlier 8.25 fF is the larger top well under the 8.4 um precharge pfet and the longer wiring of the larger cell. Note that Magic counts part of the bootstrap capacitor's own field (met4 over its top plate to the met3 under it) as wiring from top to bottom, which is left out here, and its top plate to the substrate, which is kept.
+The extracted figures are from `make parasitics` on the layout drawn from the committed sizes. For the bootstrap cell of the stress repair, the first round gave 16.90 fF and 15.89 um and the second 17.11 fF and 15.92 um. Moving the top channel of the sampler clear of the larger capacitor then gave 17.08 fF and 15.91 um, and two more rounds gave the same. The compacted layout (fa8fc0c), with the switches under the array's units, gave 17.01 fF and 15.90 um, and the next two rounds gave the same. Its floating pair rose from 57.75 fF to 113.78 fF, because the plates now lie over the switches and their lines. Most of the rise from the earlier 8.25 fF is the larger top well under the 8.4 um precharge pfet and the longer wiring of the larger cell. Note that Magic counts part of the bootstrap capacitor's own field (met4 over its top plate to the met3 under it) as wiring from top to bottom, which is left out here, and its top plate to the substrate, which is kept.
 ## Pedestal and alternatives
 
 The pedestal of an nfet opening onto Cs is the half channel charge W L Cox (VH − Vth − Vin)/(2 Cs), with Vth the model's threshold at the corner and at the input's source-bulk voltage, and the overlap feedthrough Cov W (VH − VL)/(Cs + Cov W). The fitted pair gives the on-resistance only. A level at which the fitted overdrive meets the floor but the model's threshold is not reached is refused. The time constant is the on-resistance times Cs and the switch's junction at the held node, and the figure of merit is the time constant times the pedestal.
