@@ -240,23 +240,24 @@ proc draw_row {side} {
         set x [expr {$x + $bus_pitch}]
     }
     set channel_y [dict get $side channel]
+    # the refswitch pins lie inside their cells' ends, the islandswitch's on
+    # its top edge, so a stub starts at the middle of the one and the foot of
+    # the other
+    set gates {}
     foreach {net ref port} [list s2p $near en s2nb $far enb s2n $far en] {
         set pin [dict get $ref $port]
-        set px [mid $pin x]
-        set y [dict get $level $net]
-        vwire metal2 [dict get $bus $net] [dict get $channel_y $net] $y $phase_width
-        hwire metal2 [dict get $bus $net] $px $y $phase_width
-        stack $px $y metal1 metal2
-        vwire metal1 $px [mid $pin y] $y 0.29
+        lappend gates $net [mid $pin x] [mid $pin y]
     }
     foreach {net port} {s1e early s2e transfer} {
         set pin [dict get $wing $port]
-        set px [mid $pin x]
+        lappend gates $net [mid $pin x] [lindex $pin 1]
+    }
+    foreach {net px foot} $gates {
         set y [dict get $level $net]
         vwire metal2 [dict get $bus $net] [dict get $channel_y $net] $y $phase_width
         hwire metal2 [dict get $bus $net] $px $y $phase_width
         stack $px $y metal1 metal2
-        vwire metal1 $px [lindex $pin 1] $y 0.29
+        vwire metal1 $px $foot $y 0.29
     }
     set pin [dict get $near enb]
     set y [mid $pin y]

@@ -93,15 +93,18 @@ def cuts(cell, layer, x1, y1, x2, y2):
 # the kit's cap_mim_m3_1 in small, drawn from the lower left corner of its
 # capm: met3 plate, capm, met4 over the capm joined by via3, and a met3 tab on
 # the right that takes the bottom plate up to a met4 strip through via3 and
-# down to a met2 pad through via2. returns a label point on each metal
-def draw_unit(cell, width, height):
+# down to a met2 pad through via2. a strip dummy has no tab. returns a label
+# point on each metal
+def draw_unit(cell, width, height, tab=True):
     middle_x, middle_y = width / 2, height / 2
     box(cell, CAPM, 0, 0, width, height)
-    box(cell, MET3, -0.2, -0.2, width + 1.6, height + 0.2)
+    box(cell, MET3, -0.2, -0.2, width + (1.6 if tab else 0.2), height + 0.2)
 
     # top plate
     box(cell, MET4, 0.2, 0.2, width - 0.2, height - 0.2)
     cuts(cell, VIA3, middle_x - 0.6, middle_y - 0.6, middle_x + 0.6, middle_y + 0.6)
+    if not tab:
+        return {"top": (middle_x, middle_y), "met3": (-0.1, middle_y)}
 
     # bottom plate tab
     box(cell, MET4, width + 0.9, 0, width + 1.4, height)
@@ -111,17 +114,6 @@ def draw_unit(cell, width, height):
 
     return {"top": (middle_x, middle_y), "met4": (width + 1.15, height * 0.75),
             "met2": (width + 1.15, height * 0.25), "met3": (width + 0.45, middle_y)}
-
-
-# a strip dummy: met3 plate, capm, and met4 over the capm joined by via3,
-# without the unit's tab
-def draw_strip(cell, width, height):
-    middle_x, middle_y = width / 2, height / 2
-    box(cell, CAPM, 0, 0, width, height)
-    box(cell, MET3, -0.2, -0.2, width + 0.2, height + 0.2)
-    box(cell, MET4, 0.2, 0.2, width - 0.2, height - 0.2)
-    cuts(cell, VIA3, middle_x - 0.6, middle_y - 0.6, middle_x + 0.6, middle_y + 0.6)
-    return {"top": (middle_x, middle_y), "met3": (-0.1, middle_y)}
 
 
 def draw(case, path):
@@ -157,7 +149,7 @@ def draw(case, path):
 
     for number, ((x1, y1, x2, y2), (top_net, bottom_net)) in enumerate(case["strips"], 1):
         strip = layout.create_cell(f"strip_{number}")
-        points = draw_strip(strip, x2 - x1, y2 - y1)
+        points = draw_unit(strip, x2 - x1, y2 - y1, tab=False)
         array.insert(kdb.DCellInstArray(strip.cell_index(), kdb.DTrans(kdb.DVector(x1, y1))))
         if not case["labels"]:
             continue
