@@ -4,6 +4,7 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit a856ea0 (the compacted layout of fa8fc0c with its documents, views and the coupling and centroid tests; SIGNOFF OPEN sampler on the stress row and the phase swap, 807 cases and three listed misses) | 8 | none | 963.5 s | 2419 s |
 | `signoff run signoff/sampler.toml -j 8` on fa8fc0c (the compacted layout: DRC, LVS, extraction, the six benches on the extracted cell and the three faults) | 8 | layout built | 481.0 s | 1906 s |
 | `signoff sim signoff/sampler.toml stress -j 3` on the compacted layout's second and third attempts | 8 | layout built | 14.2 s | 30.9 s |
 | `signoff run signoff/sampler.toml --only drc,lvs` on a patched copy of fa8fc0c (each of the three faults; the durations are the ones signoff printed) | 8 | layout built | drc 9 to 10 s, lvs 2 to 3 s | not timed |
