@@ -49,12 +49,13 @@ proc ::coupling::net_names {capacitors} {
     dict keys $names
 }
 
-# a renamed net would read as no coupling at all, so every listed net has
-# to be reached by a capacitor in one of the two netlists
-proc ::coupling::missing_nets {before after} {
+# a renamed net would read as no coupling at all, and every net of the
+# sampler carries some capacitance, so each netlist has to reach every
+# listed net
+proc ::coupling::missing_nets {capacitors} {
     variable victims
     variable aggressors
-    set present [concat [net_names $before] [net_names $after]]
+    set present [net_names $capacitors]
     set missing {}
     foreach name [concat $aggressors $victims] {
         if {$name ni $present} {
@@ -112,10 +113,12 @@ proc ::coupling::report {before_path after_path} {
     # netlists
     set before [read_netlist $before_path]
     set after [read_netlist $after_path]
-    set missing [missing_nets $before $after]
-    if {[llength $missing] > 0} {
-        error "coupling: no capacitor in $before_path or $after_path reaches\
-               [join $missing {, }]; a renamed net would read as no coupling"
+    foreach capacitors [list $before $after] path [list $before_path $after_path] {
+        set missing [missing_nets $capacitors]
+        if {[llength $missing] > 0} {
+            error "coupling: no capacitor in $path reaches [join $missing {, }];\
+                   a renamed net would read as no coupling"
+        }
     }
     set before_sums [pair_sums $before]
     set after_sums [pair_sums $after]

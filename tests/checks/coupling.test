@@ -113,13 +113,21 @@ test coupling-3.3 {a fall larger than any growth is the largest change} -body {
 } -result {Largest change: -3 fF, s2e to sumn.}
 
 # refused netlists
-test coupling-4.1 {a victim in neither netlist fails; a net in only one of them is present} -body {
+test coupling-4.1 {a victim in neither netlist fails, naming the netlist before} -body {
     check_netlists no_victim no_victim_before no_victim_after
-} -result {1 {} {coupling: no capacitor in tests/cases/coupling/no_victim_before.spice or tests/cases/coupling/no_victim_after.spice reaches sumn; a renamed net would read as no coupling}}
+} -result {1 {} {coupling: no capacitor in tests/cases/coupling/no_victim_before.spice reaches sumn; a renamed net would read as no coupling}}
 
 test coupling-4.2 {aggressors in neither netlist fail, all of them named} -body {
     check_netlists no_aggressor no_aggressor_before no_aggressor_after
-} -result {1 {} {coupling: no capacitor in tests/cases/coupling/no_aggressor_before.spice or tests/cases/coupling/no_aggressor_after.spice reaches s2eb, xin_guard; a renamed net would read as no coupling}}
+} -result {1 {} {coupling: no capacitor in tests/cases/coupling/no_aggressor_before.spice reaches s2eb, xin_guard; a renamed net would read as no coupling}}
+
+test coupling-4.9 {a net that only the netlist before reaches fails, naming the netlist after} -body {
+    check_netlists renamed renamed_before renamed_after
+} -result {1 {} {coupling: no capacitor in tests/cases/coupling/renamed_after.spice reaches p2dn; a renamed net would read as no coupling}}
+
+test coupling-4.10 {a net that only the netlist after reaches fails, naming the netlist before} -body {
+    check_netlists renamed_back renamed_after renamed_before
+} -result {1 {} {coupling: no capacitor in tests/cases/coupling/renamed_after.spice reaches p2dn; a renamed net would read as no coupling}}
 
 test coupling-4.3 {a missing file fails, before or after} -body {
     list [check_netlists missing_before missing sum_after] [check_netlists missing_after sum_before missing]

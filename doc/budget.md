@@ -8,7 +8,7 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 | `signoff run signoff/sampler.toml -j 8` on fa8fc0c (the compacted layout: DRC, LVS, extraction, the six benches on the extracted cell and the three faults) | 8 | layout built | 481.0 s | 1906 s |
 | `signoff sim signoff/sampler.toml stress -j 3` on the compacted layout's second and third attempts | 8 | layout built | 14.2 s | 30.9 s |
 | `signoff run signoff/sampler.toml --only drc,lvs` on a patched copy of fa8fc0c (each of the three faults; the durations are the ones signoff printed) | 8 | layout built | drc 9 to 10 s, lvs 2 to 3 s | not timed |
-| `tclsh tests/checks/centroid.test` on fa8fc0c (61 cases, 17 of them with strip dummies) and `tclsh tests/checks/coupling.test` (21) | 8 | any | 24.8 s and 0.9 s | 20.0 s and 0.7 s |
+| `tclsh tests/checks/centroid.test` on fa8fc0c (61 cases, 17 of them with strip dummies) and `tclsh tests/checks/coupling.test` (21, now 23) | 8 | any | 24.8 s and 0.9 s | 20.0 s and 0.7 s |
 | `make test` on the working tree of fa8fc0c after its sign-off run (807 cases and three listed misses, model.test among them) | 8 | sign-off run | 456.2 s | 458.2 s |
 | `.ci/run` on commit f91052a (with the loop and SNDR tests, 769 cases; run beside a one-core loop study; SIGNOFF OPEN sampler and three listed misses) | 8 | none | 1124.5 s | 2694 s |
 | `.ci/run` on commit 266c095 (the datasheet typed out again from the run and compared; run beside a one-core loop study, so its wall time is high; SIGNOFF OPEN sampler, 686 cases and three listed misses) | 8 | none | 1103.4 s | 2968 s |

@@ -260,7 +260,7 @@ The area row is met by attempt 3, at 81 % of the stretch limit. The bootstrap de
 
 ### Coupling to the sampled nodes
 
-`make coupling` (`tclsh checks/coupling.tcl BEFORE AFTER`) sums the capacitance between each phase line and bootstrap node and each island and summing node in two extracted netlists, and marks a pair that grew by more than half. Before is the extraction of fcd95b9 (tests/cases/coupling/sampler.spice), after that of fa8fc0c. Its 21 tests in tests/checks/coupling.test hold hand sums of small netlists, a pair at exactly 1.5 times and one just past it, the largest change picked with unequal changes in both orders, and a missing, empty or garbled netlist and a net missing from both, which must fail. Test coupling-5.2 holds the total on sump in the extraction of fcd95b9 against a sum of its seven capacitors worked out by hand. No bootstrap node and no phase port couples to an island or summing node in either.
+`make coupling` (`tclsh checks/coupling.tcl BEFORE AFTER`) sums the capacitance between each phase line and bootstrap node and each island and summing node in two extracted netlists, and marks a pair that grew by more than half. Before is the extraction of fcd95b9 (tests/cases/coupling/sampler.spice), after that of fa8fc0c. Its 23 tests in tests/checks/coupling.test hold hand sums of small netlists, a pair at exactly 1.5 times and one just past it, the largest change picked with unequal changes in both orders, and a missing, empty or garbled netlist and a listed net that either netlist does not reach, which must fail. Test coupling-5.2 holds the total on sump in the extraction of fcd95b9 against a sum of its seven capacitors worked out by hand. No bootstrap node and no phase port couples to an island or summing node in either.
 
 | aggressor | islandp before, after | islandn before, after | sump before, after | sumn before, after |
 |---|---|---|---|---|
