@@ -7,9 +7,10 @@ namespace eval ::borsamp {
     variable mim_max_side 30.0
 }
 
-# the [[corner]] and [[spec]] tables of a limits file, as a list of
-# {table fields} pairs. strings, numbers, booleans and lists of strings are
-# read; any other line is an error.
+# the tables of a limits or configuration file, [[corner]] and [[spec]]
+# among them, as a list of {table fields} pairs, a plain [table] as one more
+# pair. strings, numbers, booleans and lists of strings are read; any other
+# line is an error.
 proc ::borsamp::read_tables {path} {
     if {![file readable $path]} {
         error "limits: cannot read $path"
@@ -28,7 +29,7 @@ proc ::borsamp::read_tables {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> next]} {
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> next] || [regexp {^\[(\w+)\]$} $line -> next]} {
             if {$table ne ""} {
                 lappend tables [list $table $fields]
             }

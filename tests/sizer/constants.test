@@ -43,6 +43,15 @@ test constants-2.4 {a limits file with a line it cannot read is an error} -body 
     ::borsamp::read_tables [write_text [file join $folder garbled.toml] "\[\[corner\]\]\nname = tt\n"]
 } -returnCodes error -match glob -result {limits: * line 2 cannot be read: name = tt}
 
+test constants-2.7 {a plain table such as [vars] is read as a table of its own} -body {
+    ::borsamp::read_tables [write_text [file join $folder plain.toml] \
+        "include = \"x.toml\"\n\[vars\]\nreltol = \"1e-4\"\n\[\[spec\]\]\nname = \"stress_ns\"\nmax = 0\n"]
+} -result {{vars {reltol 1e-4}} {spec {name stress_ns max 0}}}
+
+test constants-2.8 {a table name with a dot is an error} -body {
+    ::borsamp::read_tables [write_text [file join $folder dotted.toml] "\[spice.osdi\]\nx = 1\n"]
+} -returnCodes error -match glob -result {limits: * line 1 cannot be read: \[spice.osdi\]}
+
 test constants-2.5 {a constants file that is garbled is an error} -body {
     ::borsamp::read_constants [write_text [file join $folder garbled.tcl] "set constants \{corner tt\n"]
 } -returnCodes error -match glob -result {constants: * cannot be read}
