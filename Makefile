@@ -8,7 +8,7 @@ CELLS = nsampler $(SUBCELLS) sampler
 CONFIGS = nsampler subcells sampler
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all kit cells views lef layout centroid guard-ring coupling pictures datasheet datasheet-check parasitics signoff constants size example fft-long convergence loop loop-study loop-scatter test test-sizer check clean
+.PHONY: all kit cells views lef layout centroid guard-ring coupling mc-long crossings pictures datasheet datasheet-check parasitics signoff constants size example fft-long convergence loop loop-study loop-scatter test test-sizer check clean
 
 all: signoff
 
@@ -122,6 +122,27 @@ example:
 # a corner on one core
 fft-long:
 	signoff sim signoff/sampler.toml fft --schematic --at points=4096 --at bin=821 -j $(JOBS)
+
+# the offset bench with 500 mismatch samples at each corner on the extracted
+# cell, seeds 10001 to 10500 apart from the sign-off's 1 to 40, set beside
+# the sign-off run in build/signoff/sampler (make signoff); doc/montecarlo.md
+MC_SAMPLES = 500
+MC_SEED = 1
+MC_COMMAND = signoff sim signoff/sampler.toml offset --samples $(MC_SAMPLES) --seed $(MC_SEED)
+
+mc-long: layout
+	$(MC_COMMAND) -j $(JOBS) --out build/signoff/mc_long
+	tclsh benches/post/montecarlo.tcl build/signoff/mc_long build/signoff/sampler "$(MC_COMMAND)" \
+	  "$$(git describe --always --dirty)" doc/montecarlo.md
+
+# the fft, pedestal, settle and stress benches at the corners of
+# signoff/crossings.toml on the extracted cell; doc/crossings.md
+CROSS_CORNERS = $(shell echo 'lappend auto_path sizer; package require borsamp; puts [join [lmap c [::borsamp::read_corners signoff/crossings.toml] {dict get $$c name}] ,]' | tclsh)
+CROSS_COMMAND = signoff sim signoff/crossings.toml fft pedestal settle stress --corner $(CROSS_CORNERS)
+
+crossings: layout
+	$(CROSS_COMMAND) -j $(JOBS) --out build/signoff/crossings
+	tclsh views/crossings.tcl build/signoff/crossings "$(CROSS_COMMAND)" "$$(git describe --always --dirty)" doc/crossings.md
 
 # the convergence pair: each figure at tt and ss_cold with the options of
 # signoff/sampler.toml (reltol 1e-4, largest step 2 ns in the decks), then with
