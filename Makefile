@@ -131,7 +131,8 @@ MC_SEED = 1
 MC_COMMAND = signoff sim signoff/sampler.toml offset --samples $(MC_SAMPLES) --seed $(MC_SEED)
 
 mc-long: layout
-	$(MC_COMMAND) -j $(JOBS) --out build/signoff/mc_long
+	rm -rf build/signoff/mc_long
+	-$(MC_COMMAND) -j $(JOBS) --out build/signoff/mc_long
 	tclsh benches/post/montecarlo.tcl build/signoff/mc_long build/signoff/sampler "$(MC_COMMAND)" \
 	  "$$(git describe --always --dirty)" doc/montecarlo.md
 
@@ -140,8 +141,12 @@ mc-long: layout
 CROSS_CORNERS = $(shell echo 'lappend auto_path sizer; package require borsamp; puts [join [lmap c [::borsamp::read_corners signoff/crossings.toml] {dict get $$c name}] ,]' | tclsh)
 CROSS_COMMAND = signoff sim signoff/crossings.toml fft pedestal settle stress --corner $(CROSS_CORNERS)
 
+# signoff sim exits non-zero when a row is missed there, which the table
+# shows, so the table is typed out whatever its status. the folder is emptied
+# first, so that a run that did not start leaves nothing for the table to read
 crossings: layout
-	$(CROSS_COMMAND) -j $(JOBS) --out build/signoff/crossings
+	rm -rf build/signoff/crossings
+	-$(CROSS_COMMAND) -j $(JOBS) --out build/signoff/crossings
 	tclsh views/crossings.tcl build/signoff/crossings "$(CROSS_COMMAND)" "$$(git describe --always --dirty)" doc/crossings.md
 
 # the convergence pair: each figure at tt and ss_cold with the options of

@@ -8,6 +8,7 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root sizer]
 package require borsamp
+source [file join $root views run.tcl]
 
 namespace eval ::crossings {
     variable config [file join $::root signoff crossings.toml]
@@ -26,22 +27,12 @@ proc ::crossings::fail {message} {
     error "crossings: $message"
 }
 
-proc ::crossings::read_file {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # value of each row at each corner, from spec/values.csv
 proc ::crossings::read_values {run} {
     variable decimal
     variable rows
     set path [file join $run spec values.csv]
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trim [::run::read_text crossings $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "$path does not start with the header of signoff's values"
     }
@@ -174,11 +165,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr $text
         exit 1
     }
-    if {$out ne "" && [catch {
-        set channel [open $out w]
-        puts $channel $text
-        close $channel
-    } message]} {
+    if {$out ne "" && [catch {::borsamp::write_generated $out $text} message]} {
         puts stderr "crossings: cannot write $out: $message"
         exit 1
     }

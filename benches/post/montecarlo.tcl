@@ -211,11 +211,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr $text
         exit 1
     }
-    if {$out ne "" && [catch {
-        set channel [open $out w]
-        puts $channel $text
-        close $channel
-    } message]} {
+    if {$out ne "" && [catch {::borsamp::write_generated $out $text} message]} {
         puts stderr "montecarlo: cannot write $out: $message"
         exit 1
     }
