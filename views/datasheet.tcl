@@ -17,6 +17,7 @@ source [file join $root benches post stress.tcl]
 namespace eval ::datasheet {
     variable netlist cells/sampler.spice
     variable lef views/sampler.lef
+    variable long_run doc/montecarlo.md
     variable typical tt
     variable drive_corners {ss_cold ff_hot}
     variable histogram_bins 8
@@ -527,9 +528,10 @@ proc ::datasheet::page {figures} {
     lappend lines "## Output spectrum" "" \
         "!\[output spectrum at [dict get $figures typical_corner]\](pictures/[dict get $figures picture_names spectrum])" "" \
         "The differential output of the fft bench at [dict get $figures typical_corner]: [dict get $spectrum points] samples with the input at bin [dict get $spectrum bin] ([number [expr {[dict get $spectrum frequency] / 1e6}] 4] MHz), rectangular window, in dB against the input tone. The DAC code is held, so bin 0 is left out. The SFDR is [number [dict get $spectrum sfdr_db]] dB, the second harmonic [number [dict get $spectrum hd2_dbc]] dBc and the third [number [dict get $spectrum hd3_dbc]] dBc." ""
+    set long [dict get $figures long_run]
     lappend lines "## Offset" "" \
         "!\[offset histogram at [dict get $figures typical_corner]\](pictures/[dict get $figures picture_names offset])" "" \
-        "The input-referred offset of [dict get $offset count] mismatch samples at [dict get $figures typical_corner] has a mean of [number [dict get $offset mean] 3] uV and a standard deviation of [number [dict get $offset sigma] 3] uV." ""
+        "The input-referred offset of [dict get $offset count] mismatch samples at [dict get $figures typical_corner] has a mean of [number [dict get $offset mean] 3] uV and a standard deviation of [number [dict get $offset sigma] 3] uV. A long run of [dict get $long count] samples at each corner (make mc-long, seeds [dict get $long first] to [dict get $long last], doc/montecarlo.md) gives a standard deviation of [number [expr {[dict get $long sigma] * 1e3}] 3] uV at [dict get $figures typical_corner] and a worst |mean| + 3 sigma of [dict get $long worst] mV at [dict get $long where]." ""
     lappend lines "## Bootstrapped gate drive" "" \
         "!\[gate drive against the input\](pictures/[dict get $figures picture_names drive])" "" \
         "The input switch's gate minus its input, 5 ns before the bottom-plate switch opens, over the pedestal bench's input levels (each level averaged over its two cycles):" "" \
@@ -641,6 +643,28 @@ proc ::datasheet::run_line {root run found} {
     return "Made from the whole run `signoff run signoff/sampler.toml` in [::borsamp::project_name $root $run] (signoff $version, verdict [dict get $found verdict], ended $when$commit), extracted netlist sha256 [string range [::run::file_hash $netlist] 0 15]."
 }
 
+# the long Monte Carlo that make mc-long typed out: its sample count, seeds,
+# sigma at the typical corner and its worst |mean| + 3 sigma
+proc ::datasheet::long_run {root} {
+    variable long_run
+    variable typical
+    set path [file join $root $long_run]
+    if {![file readable $path]} {
+        fail "cannot read $path (make mc-long types it out)"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set number {-?[0-9]+\.[0-9]+}
+    if {![regexp {with seeds ([0-9]+) to ([0-9]+)\.} $text -> first last]
+            || ![regexp -line "^\\| $typical \\| (\[0-9\]+) \\| ($number) \\| ($number) \\| ($number) \\| ($number) \\| (met|missed) \\|\$" $text \
+                     -> count mean sigma spread largest status]
+            || ![regexp -line "^Worst \\|mean\\| \\+ 3 sigma: ($number) mV at (\\w+), " $text -> worst where]} {
+        fail "$path is not a table of make mc-long"
+    }
+    dict create count $count first $first last $last sigma $sigma worst $worst where $where
+}
+
 proc ::datasheet::figures {root run} {
     variable typical
     variable drive_corners
@@ -670,7 +694,7 @@ proc ::datasheet::figures {root run} {
 
     return [dict create run_line [run_line $root $run $found] sizes $sizes rows $rows \
         corners [::borsamp::read_corners [file join $root $::run::limits]] \
-        layout [pins $root] offset $offset spectrum $spectrum \
+        layout [pins $root] offset $offset long_run [long_run $root] spectrum $spectrum \
         drive [drive $run $drive_corners] stress [stress $run $stress_row] \
         typical_corner $typical picture_names $pictures]
 }

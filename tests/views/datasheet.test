@@ -7,6 +7,9 @@ source [file join $root views datasheet.tcl]
 encoding system utf-8
 
 set fixture [file join $root tests cases datasheet run]
+
+# the long Monte Carlo's table, a hand-written stand-in for doc/montecarlo.md
+set ::datasheet::long_run tests/cases/datasheet/montecarlo.md
 set folder [file join $root build tests datasheet views]
 file delete -force $folder
 file mkdir $folder
@@ -397,5 +400,43 @@ test sheet-11.1 {the drive at ff_hot agrees with the sizer's charge-sharing figu
     }
     list $corner [format %.2f $expected] $outside
 } -result {ff_hot 1.62 {}}
+
+# the long Monte Carlo beside the 40 samples
+test sheet-12.1 {the long run's count, seeds, typical sigma and worst corner are read} -body {
+    ::datasheet::long_run $root
+} -result {count 3 first 10001 last 10003 sigma 0.01200 worst 0.04100 where tt_cold}
+
+test sheet-12.2 {the offset section cites the long run beside the 40 samples} -body {
+    set page [::datasheet::page [::datasheet::figures $root [fixture_run long_cited]]]
+    regexp -inline -line {A long run of .*$} $page
+} -result {{A long run of 3 samples at each corner (make mc-long, seeds 10001 to 10003, doc/montecarlo.md) gives a standard deviation of 12.0 uV at tt and a worst |mean| + 3 sigma of 0.04100 mV at tt_cold.}}
+
+test sheet-12.3 {a missing long-run table is refused} -body {
+    set saved $::datasheet::long_run
+    set ::datasheet::long_run tests/cases/datasheet/none.md
+    set status [catch {::datasheet::long_run $root} message]
+    set ::datasheet::long_run $saved
+    list $status $message
+} -match glob -result {1 {datasheet: cannot read */tests/cases/datasheet/none.md (make mc-long types it out)}}
+
+test sheet-12.4 {a long-run table whose typical row is garbled is refused} -body {
+    set path [write_text [file join $folder garbled_long.md] \
+        [string map {"| tt | 3 | 0.00100" "| tt | 3 | 0.001O0"} [read_file [file join $root tests cases datasheet montecarlo.md]]]]
+    set saved $::datasheet::long_run
+    set ::datasheet::long_run $path
+    set status [catch {::datasheet::long_run /} message]
+    set ::datasheet::long_run $saved
+    list $status $message
+} -match glob -result {1 {datasheet: * is not a table of make mc-long}}
+
+test sheet-12.5 {a long-run table without its worst line is refused} -body {
+    set text [read_file [file join $root tests cases datasheet montecarlo.md]]
+    set path [write_text [file join $folder no_worst.md] [regsub -line {^Worst .*$} $text {}]]
+    set saved $::datasheet::long_run
+    set ::datasheet::long_run $path
+    set status [catch {::datasheet::long_run /} message]
+    set ::datasheet::long_run $saved
+    list $status $message
+} -match glob -result {1 {datasheet: * is not a table of make mc-long}}
 
 cleanupTests

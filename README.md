@@ -11,7 +11,7 @@ On a fresh machine, these two commands do all set-up:
 | `make` | types out the sampler netlist, builds every layout and runs `signoff run` on each configuration |
 | `make check` | the same sign-off runs, then the unit tests (last line 'N passed, N failed') |
 
-Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the common-centroid check of the sampling array), `make guard-ring` (the guard-ring check of the sampler), `make coupling` (the coupling from the phase lines and bootstrap nodes to the islands and summing nodes of the extracted sampler, against the extraction before the compaction or `BEFORE=FILE`), `make parasitics` (design/parasitics.tcl, the extracted wiring that `make size` takes), `make pictures` (doc/pictures/CELL.png from the GDS), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make views` (the committed symbol and LEF typed out again), `make datasheet` (doc/datasheet.md and its pictures typed out from the sign-off run in build/signoff/sampler), `make datasheet-check` (the datasheet typed out again into build/datasheet and held against the committed page; part of `make check`), `make loop` (the SNDR of the ideal modulator loop in design/loop.tcl), `make loop-study` (the loop study that types design/loop.tcl out, about 13 minutes), `make loop-scatter LOOP=FILE` (a loop's SNDR over 16 start phases and 8 noise seeds), `make test` (unit tests; the model's tests need the sampler's sign-off run, which `make check` makes first), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md, the sampler and its sub-cell layouts in doc/sampler.md and the modulator's loop study in doc/modulator.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
+Other targets are `make layout` (build/gds/CELL.gds), `make centroid` (the common-centroid check of the sampling array), `make guard-ring` (the guard-ring check of the sampler), `make coupling` (the coupling from the phase lines and bootstrap nodes to the islands and summing nodes of the extracted sampler, against the extraction before the compaction or `BEFORE=FILE`), `make parasitics` (design/parasitics.tcl, the extracted wiring that `make size` takes), `make pictures` (doc/pictures/CELL.png from the GDS), `make constants` (design/constants/CORNER.tcl from ngspice), `make size` (design/sizes.tcl from design/spec.tcl), `make cells` (cells/sampler.spice and benches/lib/sizes.sp from design/sizes.tcl), `make example` (doc/worked_example.md), `make fft-long` (the sampler's fft bench at 4096 points on the schematic), `make convergence` (the pedestal, settle and droop benches at tt and ss_cold with the chosen and with tighter simulator options), `make mc-long` (the offset bench on the extracted cell with 500 mismatch samples at each corner, after `make signoff`; doc/montecarlo.md, about 75 CPU minutes), `make crossings` (the fft, pedestal, settle and stress benches on the extracted cell at the cross corners and supplies of signoff/crossings.toml; doc/crossings.md, about 28 CPU minutes), `make views` (the committed symbol and LEF typed out again), `make datasheet` (doc/datasheet.md and its pictures typed out from the sign-off run in build/signoff/sampler), `make datasheet-check` (the datasheet typed out again into build/datasheet and held against the committed page; part of `make check`), `make loop` (the SNDR of the ideal modulator loop in design/loop.tcl), `make loop-study` (the loop study that types design/loop.tcl out, about 13 minutes), `make loop-scatter LOOP=FILE` (a loop's SNDR over 16 start phases and 8 noise seeds), `make test` (unit tests; the model's tests need the sampler's sign-off run, which `make check` makes first), `make test-sizer` (the sizer's tests) and `make clean`. The sizer is described in doc/sizer.md, the sampler and its sub-cell layouts in doc/sampler.md and the modulator's loop study in doc/modulator.md; `bin/borsamp size SPEC` sizes another specification. `JOBS=N` sets the number of parallel signoff jobs, by default the core count.
 
 ## Tools
 
@@ -41,10 +41,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | sizer/ | the sizer, a Tcl package |
 | design/ | the specification, the generated constants per corner, the generated sizes and the generated loop |
 | cells/ | SPICE netlists of the cells, the sampler's generator and its plate connectivity check |
-| benches/ | bench decks, lib/ (clocks, integrator readout, parameters) and post/ (post scripts, among them the modulator's SNDR) |
+| benches/ | bench decks, lib/ (clocks, integrator readout, parameters) and post/ (post scripts, among them the modulator's SNDR and the long Monte Carlo's table) |
 | loop/ | the ideal model of the modulator loop and the loop study |
 | layout/ | Magic Tcl layout scripts and the LEF writer |
-| views/ | the sampler's symbol, LEF abstract and Verilog-A model, the generators of the symbol, the model and the datasheet, and the SVG plotter |
+| views/ | the sampler's symbol, LEF abstract and Verilog-A model, the generators of the symbol, the model, the datasheet and the cross-corner table, and the SVG plotter |
 | checks/ | the project's own layout checks, the coupling table and the datasheet's staleness comparison |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |

@@ -4,6 +4,9 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `make mc-long` on 1218344 (3500 runs of the offset bench on the extracted cell, 500 samples at each of seven corners, and the table; not in CI) | 8 | sign-off run | 579.4 s | 4496 s |
+| `make crossings` on 1218344 (the fft, pedestal, settle and stress benches at 16 corners on the extracted cell; not in CI; the table was typed out by hand with the same generator after make stopped on the missed stress row, which the target now allows) | 8 | layout built | 221.1 s | 1697 s |
+| `.ci/run` on commit b8d21f6 (as on a856ea0, with the coupling table's 23 cases; SIGNOFF OPEN sampler on the stress row and the phase swap, 809 cases and three listed misses) | 8 | none | 973.6 s | 2419 s |
 | `.ci/run` on commit a856ea0 (the compacted layout of fa8fc0c with its documents, views and the coupling and centroid tests; SIGNOFF OPEN sampler on the stress row and the phase swap, 807 cases and three listed misses) | 8 | none | 963.5 s | 2419 s |
 | `signoff run signoff/sampler.toml -j 8` on fa8fc0c (the compacted layout: DRC, LVS, extraction, the six benches on the extracted cell and the three faults) | 8 | layout built | 481.0 s | 1906 s |
 | `signoff sim signoff/sampler.toml stress -j 3` on the compacted layout's second and third attempts | 8 | layout built | 14.2 s | 30.9 s |

@@ -2,7 +2,7 @@
 
 # Sampler datasheet
 
-Made from the whole run `signoff run signoff/sampler.toml` in build/signoff/sampler (signoff 1.6c, verdict OPEN, ended 2026-12-25 16:08 UTC, tree fa8fc0c-dirty), extracted netlist sha256 9abf96cfcf0dd3a3.
+Made from the whole run `signoff run signoff/sampler.toml` in build/signoff/sampler (signoff 1.6c, verdict OPEN, ended 2026-12-25 17:25 UTC, tree 290a7f6-dirty), extracted netlist sha256 9abf96cfcf0dd3a3.
 
 The sampler is the input branch pair of the first integrator of a second-order 1-bit delta-sigma modulator at 1.8 V, 5.0 MHz and OSR 64. Each side's sampling capacitor (4 MIM units, 1.967 pF nominal) tracks the input through a bootstrapped nfet while its island is held at vcms, and is sampled when the bottom-plate switch opens (p1e). In the transfer phase the capacitor's input plate is driven to vrefp or vrefn by the DAC decision, and its island gives up its charge to the integrator's summing node (p2e). The cell contains only the kit's 1.8 V nfets and pfets, one low-threshold nfet per bootstrap cell and MIM capacitors. The integrator, its OTA and the clock generator are not part of it.
 
@@ -85,7 +85,7 @@ The differential output of the fft bench at tt: 256 samples with the input at bi
 
 ![offset histogram at tt](pictures/datasheet_offset.svg)
 
-The input-referred offset of 40 mismatch samples at tt has a mean of 0.165 uV and a standard deviation of 9.55 uV.
+The input-referred offset of 40 mismatch samples at tt has a mean of 0.165 uV and a standard deviation of 9.55 uV. A long run of 500 samples at each corner (make mc-long, seeds 10001 to 10500, doc/montecarlo.md) gives a standard deviation of 8.13 uV at tt and a worst |mean| + 3 sigma of 0.02812 mV at tt_cold.
 
 ## Bootstrapped gate drive
 

@@ -430,6 +430,43 @@ The changes were found on the schematic with the wiring capacitors of the extrac
 
 Only the precharge pfet leaves the range. At the start of p1 at ss_cold, top dips to about 1.67 V for 0.10 ns while the gate draws its charge and bottom still floats, and the pfet's vdd diffusion is forward biased by 0.13 V against the kit's 0.1 V. A 0.13 V forward bias is far under a junction's turn-on, but it is outside the documented range, so the row stress_ns stays unmet and stands in signoff/pending with borsamp:miss:stress. The guard nfet's V_DS fell from 2.14 to under 1.95 V, and no clock-buffer device is outside. The input switch and bottom follower still see up to 2.9 V from gate to bulk, which is not judged.
 
+## Monte Carlo
+
+The offset row takes 40 mismatch samples at each corner in every sign-off run. `make mc-long` runs the same offset bench on the extracted cell with 500 samples at each of the seven corners (`signoff sim signoff/sampler.toml offset --samples 500 --seed 1`, seeds 10001 to 10500, where the sign-off uses 1 to 40) and types out doc/montecarlo.md with benches/post/montecarlo.tcl. It needs the sampler's sign-off run (`make signoff`), whose 40 samples at tt it sets beside its own. The figures below are from `make mc-long` started on 1218344, whose layout, netlist and sizes are those of fa8fc0c. The run ended at 2026-12-25 17:17 UTC, after 579 s of wall time and 74.9 CPU minutes on eight cores. doc/montecarlo.md names the tree 290a7f6-dirty, which the generator read at the end of the run. The commit between them changed only the targets' handling of a missed row and the generators' writing of their pages, and the uncommitted edits were the datasheet generator, its tests and the README, none of which the run reads.
+
+| corner | samples | mean, mV | sigma, mV | \|mean\| + 3 sigma, mV | largest sample, mV |
+|---|---|---|---|---|---|
+| tt | 500 | 0.00154 | 0.00813 | 0.02594 | −0.03147 |
+| tt_cold | 500 | 0.00177 | 0.00878 | 0.02812 | −0.03381 |
+| tt_hot | 500 | 0.00129 | 0.00731 | 0.02322 | −0.02843 |
+| ss_cold | 500 | 0.00169 | 0.00866 | 0.02768 | −0.03344 |
+| ss_hot | 500 | 0.00122 | 0.00716 | 0.02270 | −0.02781 |
+| ff_cold | 500 | 0.00170 | 0.00790 | 0.02540 | −0.03034 |
+| ff_hot | 500 | 0.00129 | 0.00806 | 0.02547 | −0.03141 |
+
+The worst |mean| + 3 sigma is 0.0281 mV at tt_cold, against the 1 mV limit, and no corner is past it. signoff's own summary of the same run gave 0.02812 mV at tt_cold. The largest of the 3500 samples is −0.0338 mV.
+
+At tt the sign-off run of fa8fc0c gives a sigma of 0.00955 mV from its 40 samples, and the long run 0.00813 mV from 500, a ratio of 1.175. The bound that 40 samples allow follows from the chi-square distribution. For samples of a normal distribution, 39 s²/σ² has 39 degrees of freedom, so s/σ lies between sqrt(χ²(0.025, 39)/39) = 0.779 and sqrt(χ²(0.975, 39)/39) = 1.221 with 95 % probability. The script inverts tcllib's chi-square distribution by bisection, and test montecarlo-1.4 holds it against the standard tables (23.654 and 58.120). Taking the 500-sample sigma as the true one (its own spread is about ±6 % at 95 %), the ratio lies inside the band, so no difference is listed. The long run's means, 1.2 to 1.8 uV, lie 3.8 to 4.5 standard errors (sigma/sqrt(500), 0.32 to 0.39 uV) from zero, so the cell has a systematic offset of about 1.5 uV. The 40 samples at tt, whose mean of 0.2 uV has a standard error of 1.5 uV, could not resolve it.
+
+Tests montecarlo-1.1 to 4.10 check the table on sample folders written by the test: hand figures of three samples, the largest sample by magnitude in both orders, |mean| + 3 sigma of 0.9999 mV met and 1.0001 mV missed, a negative mean past −1 mV, the worst corner in both orders, a ratio just inside and just past each edge of the band, and a missing corner, unequal sample counts, a garbled or repeated figure, a missing post.log, a missing folder, a sign-off run without its bounds and a corner of one sample, each of which must fail. The datasheet's offset section cites doc/montecarlo.md beside the 40 samples.
+
+## Cross corners
+
+The rows hold at tt, ss and ff at −40 and 125 C and 1.8 V. `make crossings` runs the fft, pedestal, settle and stress benches on the extracted cell at the kit's cross corners sf and fs and at ss and ff, each at −40 and 125 C and at 1.71 and 1.89 V (a 5 % supply). signoff/crossings.toml includes signoff/sampler.toml, so the four rows keep their limits from signoff/sampler.limits.toml and, for stress, signoff/sampler.toml, and it adds the 16 corners, with ss and ff at high and low resistors and capacitors as in the sampler's own corners and sf and fs at nominal ones. The target runs `signoff sim` with these corners in place of each row's, so no locked file changes. views/crossings.tcl types doc/crossings.md out from the run and names it.
+
+The run on 1218344 took 221 s of wall time and 28.3 CPU minutes on eight cores. The worst figures over the 16 corners are these.
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| sfdr_db | 75 dB min | 105.19 dB | ss_hot_high |
+| pedestal_uv | 200 uV max | 0.163 uV | ff_hot_high |
+| settling_uv | 50 uV max | 1.777 uV | ff_hot_high |
+| stress_ns | 0 ns max | 0.128 ns | ss_cold_low |
+
+The SFDR, pedestal and settling rows are met at every cross corner. The stress row is missed at 12 of the 16 corners, and each stands in signoff/pending as borsamp:miss:crossing-CORNER with its figure and device. At 1.71 V and −40 C the precharge pfet is forward biased as at ss_cold (0.062 to 0.128 ns, V_BS to −0.149 V). At 1.89 V the bootstrapped nodes rise with the supply, and the pass, tie, follow and relay devices of the bootstrap cell see up to 1.98 V (0.009 to 0.126 ns, worst XIP/XF at ss_cold_high), except at fs_cold_high, where the precharge pfet's forward bias is again the worst (0.047 ns). Only the four corners at 125 C and 1.71 V keep every device inside the range. The stress figure at 1.89 V is 0.126 ns at ss_cold_high.
+
+Tests crossings-1.1 to 5.1 check the table on values written by the test: each limit met exactly and missed just past it, the worst of a row in both orders for a lower and an upper bound, the limits read from the sampler's files, and a missing run, a corner or row left out, a garbled value, a short line, a run on the schematic, a missing header and a repeated figure, each of which must fail.
+
 ## Views
 
 | view | file | generator | check |
@@ -460,7 +497,7 @@ The figures are from `tclsh tests/views/model.test` on the compacted layout of f
 
 The 1.035 MHz run is the sign-off's fft bench. Cs/Cf is 2057.60/1967 = 1.0461, which the model meets within 0.02 % and the extracted cell 0.15 % under it (0.08 % before the compaction). In the band, scaling from 1 MHz puts the third harmonic near −153 dBc, so both figures there are the simulators' error and only the ceiling is held. The modulator's own tone, bin 7 of 4096 at 8.55 kHz, gave a gain of 1.04518 and −149.04 dBc at 28.7° on the extracted cell and 1.04601 and −142.58 dBc at 87.4° on the model, but took the extracted cell 27.9 minutes on one core, so the test takes the 512-point record (2.7 minutes). Copies of the model with Cs twice too large, with a constant input conductance and with p1 exchanged with p2e break, in turn, the gain at both tones, the magnitude and phase of the 1 MHz harmonic, and every bound (tests model-3.1 to 3.3). In one run of the test file before the compaction, on one core of a shared machine, the extracted cell took 80.0 s for the 256-point record at reltol 1e-4 and the model 7.2 s at 1e-7, so the model runs 11 times faster at the comparison's settings. On fa8fc0c they took 84.3 s and 4.8 s. At the bench's reltol it took 1.5 s, 54 times faster. The whole file took 5.2 minutes, most of it the two extracted runs. Tests model-1.1 to 1.9 give the generator a whole run and refused ones built in the test's folder, and model-1.10 holds the netlist hash written in the committed model against a fresh `signoff extract`, so a model left behind by a layout change fails. Test model-1.11 types the model out again from the sign-off run that `make check` has just made and requires the committed file unchanged, to the last printed digit. `.ci/run` compiles the model with openvaf before the run.
 
-The datasheet is typed out by `make datasheet` from the run folder of `signoff run signoff/sampler.toml`. views/run.tcl, which the model's generator shares, reads the run and refuses the same runs as for the model, and also a garbled value or a missing file. The generator takes each row's limit from the specification, its figures per corner from spec/values.csv and its status from spec/table.md, and stops if its own worst figure differs from signoff's. It reads the fft record at tt for the spectrum, the 40 offset samples at tt for the histogram (their mean and 3 sigma must give the run's offset figures), the pedestal bench's drive records for the gate drive, and the stress records, whose post script must give the run's stress figures. The pictures are SVG from views/plot.tcl and the layout PNG from doc/pictures/layout_png.py. `make check` types the page out again from its own run into build/datasheet and checks/datasheet.tcl holds it against doc/datasheet.md. Every figure must agree within one unit of its last printed digit and every whole number and word exactly, apart from the line that names the run. A mismatch asks for `make datasheet`. The pictures are typed out again but not compared, because the spectrum's floor near −150 dB differs from machine to machine.
+The datasheet is typed out by `make datasheet` from the run folder of `signoff run signoff/sampler.toml`. views/run.tcl, which the model's generator shares, reads the run and refuses the same runs as for the model, and also a garbled value or a missing file. The generator takes each row's limit from the specification, its figures per corner from spec/values.csv and its status from spec/table.md, and stops if its own worst figure differs from signoff's. It reads the fft record at tt for the spectrum, the 40 offset samples at tt for the histogram (their mean and 3 sigma must give the run's offset figures), the pedestal bench's drive records for the gate drive, the stress records, whose post script must give the run's stress figures, and doc/montecarlo.md for the long Monte Carlo that the offset section cites (tests sheet-12.1 to 12.5). The pictures are SVG from views/plot.tcl and the layout PNG from doc/pictures/layout_png.py. `make check` types the page out again from its own run into build/datasheet and checks/datasheet.tcl holds it against doc/datasheet.md. Every figure must agree within one unit of its last printed digit and every whole number and word exactly, apart from the line that names the run. A mismatch asks for `make datasheet`. The pictures are typed out again but not compared, because the spectrum's floor near −150 dB differs from machine to machine.
 
 ## Not built yet
 
