@@ -4,6 +4,7 @@ CI must finish within 120 minutes and is held under 100 CPU minutes, so that it 
 
 | command | cores | build before | wall | CPU |
 |---|---|---|---|---|
+| `.ci/run` on commit 88e5b36 (with the long Monte Carlo's and the cross corners' table tests and the datasheet citing the long run; SIGNOFF OPEN sampler on the stress row and the phase swap, 859 cases and three listed misses) | 8 | none | 939.4 s | 2336 s |
 | `make mc-long` on 1218344 (3500 runs of the offset bench on the extracted cell, 500 samples at each of seven corners, and the table; not in CI) | 8 | sign-off run | 579.4 s | 4496 s |
 | `make crossings` on 1218344 (the fft, pedestal, settle and stress benches at 16 corners on the extracted cell; not in CI; the table was typed out by hand with the same generator after make stopped on the missed stress row, which the target now allows) | 8 | layout built | 221.1 s | 1697 s |
 | `.ci/run` on commit b8d21f6 (as on a856ea0, with the coupling table's 23 cases; SIGNOFF OPEN sampler on the stress row and the phase swap, 809 cases and three listed misses) | 8 | none | 973.6 s | 2419 s |
