@@ -104,31 +104,36 @@ proc plate_span {column row} {
     return [list [expr {$x - $half - $margin}] [expr {$x + $half + $reach}]]
 }
 
-# one generator instance with its capm centred on the grid site
-proc place_unit {name column row} {
-    global mim side
-    place_device $mim $name {0 0} [list w $side l $side nx 1 ny 1]
+# one generator instance of w by l with its capm centred on x, y, turned
+# left to right when flipped
+proc place_mim {name w l x y flip} {
+    global mim grid
+    place_device $mim $name {0 0} [list w $w l $l nx 1 ny 1]
     set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
-    set centre [expr {([lindex $fixed 0] + [lindex $fixed 2]) / 2.0 * $::grid}]
+    set centre [expr {([lindex $fixed 0] + [lindex $fixed 2]) / 2.0 * $grid}]
     select cell $name
-    if {[flipped $row]} {
+    if {$flip} {
         set bounds [select bbox]
-        set middle [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0 * $::grid}]
+        set middle [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0 * $grid}]
         sideways
         set centre [expr {2 * $middle - $centre}]
     }
     # magic drops a copy that lands on an identical instance, even on the way
     # to its site, so the unit goes up to its row before it goes across, and
     # a move of zero, which would take magic's default step, is left out
-    set dx [expr {[site_x $column] - $centre}]
-    set dy [site_y $row]
-    if {$dy != 0} {
-        move [expr {$dy < 0 ? "s" : "n"}] [um [expr {abs($dy)}]]
+    set dx [expr {$x - $centre}]
+    if {$y != 0} {
+        move [expr {$y < 0 ? "s" : "n"}] [um [expr {abs($y)}]]
     }
     if {$dx != 0} {
         move [expr {$dx < 0 ? "w" : "e"}] [um [expr {abs($dx)}]]
     }
     select clear
+}
+
+# a unit on its grid site
+proc place_unit {name column row} {
+    place_mim $name $::side $::side [site_x $column] [site_y $row] [flipped $row]
 }
 
 # met3 across the gap between two units that share a plate net
@@ -144,29 +149,10 @@ proc join_across {column row} {
 # plate contact runs along the right-hand side, or the left one when flipped.
 # returns the box of its met3
 proc place_strip {name box flip} {
-    global mim margin reach inset strip grid
+    global margin reach inset strip
     lassign $box x1 y1 x2 y2
-    set w [format %.3f [expr {$x2 - $x1}]]
-    set l [format %.3f [expr {$y2 - $y1}]]
-    place_device $mim $name {0 0} [list w $w l $l nx 1 ny 1]
-    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
-    set centre [expr {([lindex $fixed 0] + [lindex $fixed 2]) / 2.0 * $grid}]
-    select cell $name
-    if {$flip} {
-        set bounds [select bbox]
-        set middle [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0 * $grid}]
-        sideways
-        set centre [expr {2 * $middle - $centre}]
-    }
-    set dx [expr {($x1 + $x2) / 2.0 - $centre}]
-    set dy [expr {($y1 + $y2) / 2.0}]
-    if {$dy != 0} {
-        move [expr {$dy < 0 ? "s" : "n"}] [um [expr {abs($dy)}]]
-    }
-    if {$dx != 0} {
-        move [expr {$dx < 0 ? "w" : "e"}] [um [expr {abs($dx)}]]
-    }
-    select clear
+    place_mim $name [format %.3f [expr {$x2 - $x1}]] [format %.3f [expr {$y2 - $y1}]] \
+        [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $flip
 
     # top plate tied to the plate contact
     set y [expr {($y1 + $y2) / 2.0}]
