@@ -212,6 +212,12 @@ then. Part numbers follow the order of work in the Borsamp architecture.
        3.3 (Cs twice too large, a constant input conductance, p1 exchanged
        with p2e), each failing the comparison. In the band both simulations
        sit at their numerical floor, so only a ceiling is held there.
+   * - DR15
+     - The datasheet named no input source, and the sizer's Result table
+       gave a 10.92 um bootstrap capacitor against the drawn 15.90 um.
+     - low
+     - An input source row, and the table typed again from `make size`.
+     - Sampler datasheet, Operating conditions. Sizer, Result.
 
 Bootstrap capacitor
 -------------------

@@ -500,7 +500,8 @@ proc ::datasheet::page {figures} {
         "| DAC levels vrefp and vrefn | [fixed [dict get $spec vrefp] 2] V and [fixed [dict get $spec vrefn] 2] V |" \
         "| summing-side common mode vcms | [fixed [dict get $sizes vcms] 2] V |" \
         "| sample rate | [number [expr {$fs / 1e6}] 2] MHz ([number $period_ns 3] ns period) |" \
-        "| oversampling ratio | [dict get $spec osr] |" ""
+        "| oversampling ratio | [dict get $spec osr] |" \
+        "| input source | ideal voltage source on each of inp and inn. A source resistance adds to the on-resistance of the input and bottom-plate switches in the track-phase time constant. The sizer gives the whole series resistance of its budget, [number [dict get $sizes budget resistance] 4] ohm at [number [expr {[dict get $sizes cs high] * 1e12}] 4] pF, to those two switches, so a source of a few hundred ohms per side meets the settling row and one of a few kilohms fails it. |" ""
     lappend lines "The phases are given from the rise of p1. The bottom-plate switch opens [number [expr {[dict get $sizes turn_off delay] * 1e9}] 2] ns before the input switch, which covers the turn-off time of [number [expr {[dict get $sizes turn_off time] * 1e9}] 3] ns at [dict get $sizes turn_off corner] and the skew between the phases." "" \
         "| phase | rises | falls |" "|---|---|---|"
     dict for {phase times} [dict get $sizes clocks] {
@@ -619,7 +620,7 @@ proc ::datasheet::page {figures} {
         "- The integrator is an ideal voltage-controlled source of gain 1e5 with an ideal feedback capacitor, so the OTA's noise, finite gain, bandwidth and slew are not in any figure." \
         "- The transient benches carry no device noise. The sampled noise is the sizer's kT/C figure for the capacitor." \
         "- ngspice places its gmin (1e-12 S by default) across every junction, so a leakage smaller than gmin's own current is not resolved and the droop figure says nothing about it." \
-        "- The clocks come from ideal XSPICE gates with 0.2 ns edges, and the references, the common modes and the supply are ideal sources. Clock jitter and reference settling are not included." \
+        "- The clocks come from ideal XSPICE gates with 0.2 ns edges, and the inputs inp and inn, the references, the common modes and the supply are ideal sources. Clock jitter and reference settling are not included." \
         "- The extraction gives wiring capacitance only, with no wire resistance and no substrate resistance." \
         "- The stress bench runs at three corners and at the two ends of the input range, and does not judge gate to bulk." \
         "- Mismatch is simulated only in the offset bench, with [dict get $offset count] samples at each corner." \

@@ -36,6 +36,7 @@ The sampler is the input branch pair of the first integrator of a second-order 1
 | summing-side common mode vcms | 0.70 V |
 | sample rate | 5.0 MHz (200 ns period) |
 | oversampling ratio | 64 |
+| input source | ideal voltage source on each of inp and inn. A source resistance adds to the on-resistance of the input and bottom-plate switches in the track-phase time constant. The sizer gives the whole series resistance of its budget, 1293 ohm at 2.220 pF, to those two switches, so a source of a few hundred ohms per side meets the settling row and one of a few kilohms fails it. |
 
 The phases are given from the rise of p1. The bottom-plate switch opens 0.70 ns before the input switch, which covers the turn-off time of 0.104 ns at ff_hot and the skew between the phases.
 
@@ -162,7 +163,7 @@ The cell is 149.87 by 81.200 um. Its pins are in views/sampler.lef and its symbo
 - The integrator is an ideal voltage-controlled source of gain 1e5 with an ideal feedback capacitor, so the OTA's noise, finite gain, bandwidth and slew are not in any figure.
 - The transient benches carry no device noise. The sampled noise is the sizer's kT/C figure for the capacitor.
 - ngspice places its gmin (1e-12 S by default) across every junction, so a leakage smaller than gmin's own current is not resolved and the droop figure says nothing about it.
-- The clocks come from ideal XSPICE gates with 0.2 ns edges, and the references, the common modes and the supply are ideal sources. Clock jitter and reference settling are not included.
+- The clocks come from ideal XSPICE gates with 0.2 ns edges, and the inputs inp and inn, the references, the common modes and the supply are ideal sources. Clock jitter and reference settling are not included.
 - The extraction gives wiring capacitance only, with no wire resistance and no substrate resistance.
 - The stress bench runs at three corners and at the two ends of the input range, and does not judge gate to bulk.
 - Mismatch is simulated only in the offset bench, with 40 samples at each corner.

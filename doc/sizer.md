@@ -96,7 +96,7 @@ The plain range is 0 to 0.699 V, set at ss_cold. Over that range the pfet of the
 
 ## Result
 
-`make size` on the committed constants prints:
+`make size` on the committed constants and design/parasitics.tcl prints:
 
 | item | value | set by |
 |---|---|---|
@@ -107,9 +107,9 @@ The plain range is 0 to 0.699 V, set at ss_cold. Over that range the pfet of the
 | bottom-plate switch | 4.45/0.15 um, 646 ohm | ss_hot at vcms |
 | summing-side switch | 4.45/0.15 um, 646 ohm | ss_hot at vcms |
 | reference gate | nfet 3.81/0.15 um, pfet 14.94/0.15 um, 646 ohm | ss_cold at vrefp, where only the pfet conducts (overdrive 0.307 V) |
-| floating-node step | 0.033 V | ff_hot, input 0.5 V, with the extracted wiring |
-| bootstrap capacitor | 10.92 um square, 214.4 fF | 90.0 % of VDD on the gate at ff_hot, with the extracted wiring |
-| bottom-plate delay | 0.7 ns | 0.11 ns turn-off at ff_hot and 0.5 ns of skew |
+| floating-node step | 0.019 V | ff_hot, input 0.5 V, with the extracted wiring |
+| bootstrap capacitor | 15.90 um square, 453.1 fF | 90.0 % of VDD on the gate at ff_hot, with the extracted wiring |
+| bottom-plate delay | 0.7 ns | 0.10 ns turn-off at ff_hot and 0.5 ns of skew |
 | clocks | p1 0 to 95 ns, p1e 0 to 94.3 ns, p2d 100 to 195 ns, p2e 100 to 194.3 ns | |
 
 The fitted on-resistance was compared with ngspice DC at 10 mV across the channel (tests constants-5.1 and 5.2, which require 10 %). A run of the same decks on 2026-12-24 gave 329.4 against 335.2 ohm for the 4.2 um input switch at ss_hot and 1.3 V, and 650.9 against 686.4 ohm for a 14.82 um reference pfet at ss_cold. The fit reads 2 to 5 % low, which the settling margin of 3 covers.
